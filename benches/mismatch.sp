@@ -1,0 +1,128 @@
+laisense block figures for the model
+
+* Every figure comes from one run, so all of them share one mismatch draw.
+.param vdd=1.8
+.param period=25n
+.param iin_dc=0
+.param bit_state=0
+.param floor_state=1
+.param toggle=0
+
+* supplies
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+
+* bias current, returned to 0.7 V
+IBIAS vddb ibias 10u
+RBIAS ibias bref 10meg
+VBREF bref 0 0.7
+CBIAS ibias 0 0.5p
+
+* sense device
+IIN sensedev 0 {iin_dc}
+RSD sensedev sdref 100k
+VSDREF sdref 0 0.6
+CSD sensedev 0 2p
+
+* SUM held at VREF, standing in for the integrator
+ESUM sumsrc 0 vref 0 1
+VAM sumsrc sum 0
+
+* static logic
+XTIE1 0 0 vddb vddb pdab pda sky130_fd_sc_hd__conb_1
+XTIE2 0 0 vddb vddb pdsb pds sky130_fd_sc_hd__conb_1
+XTIE3 0 0 vddb vddb wakeb wake sky130_fd_sc_hd__conb_1
+XTIE4 0 0 vddb vddb dac1 dac0 sky130_fd_sc_hd__conb_1
+XTIE5 0 0 vddb vddb spare1 floor1 sky130_fd_sc_hd__conb_1
+XTIE6 0 0 vddb vddb spare2 floor0 sky130_fd_sc_hd__conb_1
+VFLOOR floorsrc 0 {floor_state*vdd}
+XFLOOR floorsrc 0 0 vddb vddb floor2 sky130_fd_sc_hd__buf_1
+
+* IDAC steering, driven like the clocking block drives it
+* A one toggles every cycle, so each pulse has both of its edges.
+VBIT bitsrc 0 pulse({bit_state*vdd} {(1-toggle)*bit_state*vdd + toggle*vdd} {period} 100p 100p
++ {period-100p} {2*period})
+VBITN bitnsrc 0 pulse({(1-bit_state)*vdd} {(1-toggle)*(1-bit_state)*vdd} {period} 100p 100p
++ {period-100p} {2*period})
+XBUFB bitsrc 0 0 vddb vddb biti sky130_fd_sc_hd__buf_1
+XBUFN bitnsrc 0 0 vddb vddb bitn sky130_fd_sc_hd__buf_1
+XDRVS biti 0 0 vdd vdd sws sky130_fd_sc_hd__inv_2
+XDRVD bitn 0 0 vdd vdd swd sky130_fd_sc_hd__inv_2
+
+* blocks
+XBIAS vdd 0 ibias vref vsref pref pgate ibp ibo pda pdab wake wakeb laisense_bias
+XCORE vdd 0 sensedev sensedev sum vref vsref pref pgate ibp sws swd pdab pdsb floor2 floor1 floor0
++ dac1 dac0 laisense_core
+XIBO ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* Cint, seen from SUM with VINT held and the OTA off
+XINT vdd 0 cintsum cintinm cintvint vref vdd vdd 0 0 vdd laisense_integrator
+VCINM cintinm 0 0.85
+VCVINT cintvint 0 0.9
+VCSUM cintsum 0 pwl(0 0.8 {4*period} 0.8 {68*period} 0.9)
+
+.options klu
+.csparam plan_period={period}
+.csparam tran_stop={70*period}
+.csparam charge_from={4.5*period}
+.csparam charge_to={68.5*period}
+.csparam cint_from={5*period}
+.csparam cint_to={67*period}
+.csparam cint_slope={0.1/(64*period)}
+
+.control
+set num_threads=1
+
+* Iin = 0, IDAC into the dump node
+op
+
+* Iin = 0, IDAC into SUM
+alterparam bit_state=1
+reset
+op
+
+* Iin = 0, IFLOOR off
+alterparam bit_state=0
+alterparam floor_state=0
+reset
+op
+
+* Iin = 100 uA
+alterparam floor_state=1
+alterparam iin_dc=100u
+reset
+op
+
+* 64 cycles of alternating pulses, Iin = 0
+alterparam iin_dc=0
+alterparam toggle=1
+reset
+tran 0.1n $&tran_stop 0 0.5n
+meas tran charge integ i(vam) from=$&charge_from to=$&charge_to
+meas tran cint_current avg i(vcvint) from=$&cint_from to=$&cint_to
+let charge_held = charge
+let cint_current_held = cint_current
+set pulse_run = $curplot
+echo "pulse run in plot $pulse_run"
+
+* model parameters, gathered in the const plot
+* Each operating point writes a plot of its own, op1 to op4 in the order above.
+setplot const
+let current_a = op1.vam#branch
+let current_b = op2.vam#branch
+let current_c = op3.vam#branch
+let current_d = op4.vam#branch
+let leakage = current_c
+let ifloor = current_c - current_a
+let idac = current_a - current_b
+let gain = (current_d - current_a) / 100e-6
+let expected = 64 * plan_period * current_a - 32 * plan_period * idac
+let pulse_charge = -({$pulse_run}.charge_held - expected) / 32
+let cint = {$pulse_run}.cint_current_held / cint_slope
+print gain leakage ifloor idac pulse_charge cint plan_period > blocks.txt
+let idac_ua = idac * 1e6
+let ifloor_ua = ifloor * 1e6
+echo "block_idac_ua = $&idac_ua"
+echo "block_ifloor_ua = $&ifloor_ua"
+.endc
+.end

@@ -1,0 +1,167 @@
+"""Tests of the laisense measurement code"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+
+import laisense_measure as measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+# density correction
+
+def test_corrected_density_known_answer():
+    # 29 ones in 64 cycles, VINT - SUM up by 0.1 V on 8 pF: 0.8 pC more, or 0.005 of 64 pulses
+    density = measure.corrected_density(29, 64, 0.1, 8e-12, 25e-9)
+    assert density == pytest.approx(29 / 64 + 0.005, abs=1e-9)
+
+
+def test_corrected_density_sign_follows_vint():
+    up = measure.corrected_density(32, 64, 0.05, 8e-12, 25e-9)
+    down = measure.corrected_density(32, 64, -0.05, 8e-12, 25e-9)
+    assert up > 0.5 > down
+    assert up - 0.5 == pytest.approx(0.5 - down)
+
+
+def test_corrected_density_rejects_nonsense():
+    with pytest.raises(measure.MeasureError):
+        measure.corrected_density(65, 64, 0.0, 8e-12, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.corrected_density(10, 64, 0.0, 0.0, 25e-9)
+
+
+def test_transfer_error_known_answer():
+    # 50 uA should give 0.45; 0.46 is 1% of full scale high
+    assert measure.transfer_error_pct(0.46, 50e-6) == pytest.approx(1.0)
+    assert measure.transfer_error_pct(0.44, 50e-6) == pytest.approx(-1.0)
+
+
+# words
+
+def test_ideal_word_and_saturation():
+    assert measure.ideal_word(50e-6) == pytest.approx(3.6)
+    assert measure.ideal_word(90e-6) == pytest.approx(6.8)
+    assert measure.ideal_word(120e-6) == 7
+
+
+def test_word_error_known_answer():
+    words = [3, 4, 4, 3, 4, 4, 3, 4]
+    assert measure.word_error_lsb(words, 50e-6) == pytest.approx(3.625 - 3.6)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst_abs([1.0, -2.0]) == -2.0
+    assert measure.worst_abs([-2.0, 1.0]) == -2.0
+    assert measure.worst_abs([2.0, -1.0]) == 2.0
+    assert measure.worst_abs([-1.0, 2.0]) == 2.0
+
+
+# wake-up
+
+ENDS = [250e-9 + 200e-9 * k for k in range(14)]
+
+
+def test_wake_known_answer():
+    words = [0, 1, 2, 3, 4, 3, 4, 4, 3, 4, 4, 3, 4, 4]
+    assert measure.wake_time(words, ENDS, 0.0, 3.6, 3.6) == pytest.approx(850e-9)
+
+
+def test_wake_clean_first_word():
+    words = [4, 3, 4, 4, 3, 4, 4, 3, 4, 4, 3, 4, 4, 3]
+    assert measure.wake_time(words, ENDS, 0.0, 3.6, 3.6) == pytest.approx(250e-9)
+
+
+def test_wake_counts_from_release():
+    words = [0, 0, 4, 3, 4, 4, 3, 4, 4, 3, 4, 4, 3, 4]
+    assert measure.wake_time(words, [end + 1e-6 for end in ENDS], 1e-6, 3.6, 3.6) == pytest.approx(650e-9)
+
+
+def test_wake_late_outlier_moves_the_answer():
+    words = [4, 3, 4, 4, 3, 4, 0, 3, 4, 4, 3, 4, 4, 3]
+    assert measure.wake_time(words, ENDS, 0.0, 3.6, 3.6) == pytest.approx(ENDS[7])
+
+
+def test_wake_pinned_sequence_fails():
+    with pytest.raises(measure.MeasureError, match="not converting"):
+        measure.wake_time([7] * 14, ENDS, 0.0, 7.0, 3.6)
+    with pytest.raises(measure.MeasureError, match="not converting"):
+        measure.wake_time([0] * 14, ENDS, 0.0, 0.0, 3.6)
+
+
+def test_wake_unsettled_end_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time([4] * 13 + [6], ENDS, 0.0, 3.6, 3.6)
+
+
+# sampling
+
+def test_average_of_a_ramp():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 2.0, 3.0]
+    assert measure.average(times, values, 0.5, 2.5) == pytest.approx(1.5)
+
+
+def test_interpolate_outside_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.interpolate([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+def test_logic_level_refuses_midrail():
+    assert measure.logic_level(1.7, 1.8) == 1
+    assert measure.logic_level(0.1, 1.8) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(0.9, 1.8)
+
+
+def test_window_edges():
+    # window 1 ends on edge 10 after release: 9 periods after the first edge
+    assert measure.window_end(100e-9, 25e-9, 1) == pytest.approx(325e-9)
+    edges = measure.window_sample_edges(100e-9, 25e-9, 1)
+    assert len(edges) == 8
+    assert edges[0] == pytest.approx(150e-9)
+    assert edges[-1] == pytest.approx(325e-9)
+
+
+def test_first_edge_after():
+    assert measure.first_edge_after(5e-9, 25e-9, 110e-9) == pytest.approx(130e-9)
+    assert measure.first_edge_after(5e-9, 25e-9, 130e-9) == pytest.approx(155e-9)
+
+
+# input files
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_wrdata(str(tmp_path / "absent.txt"), ["time", "v(bit)"])
+
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(os.path.join(CASES, "garbled_wrdata.txt"), ["time", "v(bit)"])
+
+
+def test_truncated_wrdata_fails():
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.read_wrdata(os.path.join(CASES, "truncated_wrdata.txt"), ["time", "v(bit)"])
+
+
+def test_wrdata_without_column_fails():
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.read_wrdata(os.path.join(CASES, "truncated_wrdata.txt"), ["time", "v(ready)"])
+
+
+def test_plan_without_value_fails(tmp_path):
+    path = tmp_path / "plan.txt"
+    path.write_text("plan_period = 2.5e-08\n")
+    with pytest.raises(measure.MeasureError, match="plan_tedge"):
+        measure.read_plan(str(path), ["plan_period", "plan_tedge"])
+
+
+def test_garbled_plan_fails(tmp_path):
+    path = tmp_path / "plan.txt"
+    path.write_text("plan_period = twenty-five\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_plan(str(path), ["plan_period"])

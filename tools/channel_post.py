@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""laisense channel figures"""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import laisense_measure as measure  # noqa: E402
+
+COLUMNS = ["time", "v(bit)", "v(word2)", "v(word1)", "v(word0)", "v(ready)", "v(pd)", "v(sense)",
+           "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)"]
+PLAN_KEYS = ["plan_period", "plan_tedge", "plan_release_cold", "plan_release_warm", "plan_vdd"]
+
+# Windows after each release: (name, first window, last window). The cold stretch runs at
+# 50 uA to window 12, 90 uA to 22 and 10 uA to 32; the warm stretch at 50 uA to window 8,
+# and its words are held to the cold 50 uA segment's mean.
+COLD_SEGMENTS = [("50uA", 5, 12), ("90uA", 15, 22), ("10uA", 25, 32)]
+COLD_WAKE_WINDOWS = 12
+WARM_WAKE_WINDOWS = 8
+REPLICA_RAMP_V = 1.0
+
+# Cint is sampled this long before each falling edge, once SUM has settled from the last
+# IDAC switching and before the next one starts.
+SAMPLE_LEAD_S = 2e-9
+
+
+def words_of(data, vdd, instants):
+    """Decode WORD and READY at each instant."""
+    words, ready = [], []
+    for instant in instants:
+        bits = [measure.logic_level(measure.interpolate(data["time"], data[name], instant), vdd)
+                for name in ("v(word2)", "v(word1)", "v(word0)")]
+        words.append(4 * bits[0] + 2 * bits[1] + bits[2])
+        ready.append(measure.logic_level(measure.interpolate(data["time"], data["v(ready)"], instant), vdd))
+    return words, ready
+
+
+def replica_cint(data):
+    """Cint from the replica MIM, ramped by 1 V over the whole run."""
+    times = data["time"]
+    mean_current = -measure.average(times, data["i(vrep)"], times[0], times[-1])
+    return mean_current * (times[-1] - times[0]) / REPLICA_RAMP_V
+
+
+def segment_figures(data, plan, release_edge, first, last, cint):
+    """Density, current and words of one measured segment."""
+    period, vdd = plan["plan_period"], plan["plan_vdd"]
+    times = data["time"]
+    edges = []
+    for window in range(first, last + 1):
+        edges += measure.window_sample_edges(release_edge, period, window)
+
+    # count the ones the decimator sees
+    # BIT changes on falling edges, so each rising-edge sample is a whole IDAC pulse from the
+    # falling edge before it to the one after it.
+    samples = [measure.logic_level(measure.interpolate(times, data["v(bit)"], edge), vdd) for edge in edges]
+    ones = sum(samples)
+    start = edges[0] - period / 2 - SAMPLE_LEAD_S
+    stop = edges[-1] + period / 2 - SAMPLE_LEAD_S
+
+    # charge left on Cint between the segment's ends
+    def held(instant):
+        return (measure.interpolate(times, data["v(xdut.vint)"], instant)
+                - measure.interpolate(times, data["v(xdut.sum)"], instant))
+
+    delta_v = held(stop) - held(start)
+    density = measure.corrected_density(ones, len(edges), delta_v, cint, period)
+    iin = measure.average(times, data["i(vmeter)"], start, stop)
+    idd = -measure.average(times, data["i(vdd)"], start, stop) - iin
+    sense = measure.average(times, data["v(sense)"], start, stop)
+
+    # words of the segment, read half a cycle after each window ends
+    ends = [measure.window_end(release_edge, period, window) for window in range(first, last + 1)]
+    words, ready = words_of(data, vdd, [end + period / 2 for end in ends])
+    if not all(ready):
+        raise measure.MeasureError(f"READY is low during the segment of windows {first} to {last}")
+
+    # check the decimator against the bitstream it counted
+    for index, word in enumerate(words):
+        counted = min(measure.WORD_MAX, sum(samples[index * measure.WINDOW_CYCLES:(index + 1) * measure.WINDOW_CYCLES]))
+        if word != counted:
+            raise measure.MeasureError(f"window {first + index}: WORD is {word} but BIT holds {counted} ones")
+    return {"ones": ones, "cycles": len(edges), "density": density, "iin": iin, "idd": idd,
+            "sense": sense, "words": words}
+
+
+def stretch_wake(data, plan, release, release_edge, windows, settled_mean, iin):
+    """Wake-up time after one release, with the words of its 50 uA stretch."""
+    period, vdd = plan["plan_period"], plan["plan_vdd"]
+    ends = [measure.window_end(release_edge, period, window) for window in range(1, windows + 1)]
+    words, _ = words_of(data, vdd, [end + period / 2 for end in ends])
+    print("words after release at %.0f ns: %s" % (release * 1e9, " ".join(str(word) for word in words)))
+    return measure.wake_time(words, ends, release, settled_mean, measure.ideal_word(iin))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Figures of the laisense channel bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    arguments = parser.parse_args()
+
+    print(f"reading {arguments.dir}")
+    try:
+        plan = measure.read_plan(os.path.join(arguments.dir, "plan.txt"), PLAN_KEYS)
+        data = measure.read_wrdata(os.path.join(arguments.dir, "channel.txt"), COLUMNS)
+        period, tedge = plan["plan_period"], plan["plan_tedge"]
+        cint = replica_cint(data)
+        print(f"Cint from the replica = {cint * 1e12:.4f} pF")
+
+        cold, warm = plan["plan_release_cold"], plan["plan_release_warm"]
+        cold_edge = measure.first_edge_after(tedge, period, cold)
+        warm_edge = measure.first_edge_after(tedge, period, warm)
+
+        results = {}
+        for name, first, last in COLD_SEGMENTS:
+            results[name] = segment_figures(data, plan, cold_edge, first, last, cint)
+
+        errors, word_errors = [], []
+        for name, figures in results.items():
+            error = measure.transfer_error_pct(figures["density"], figures["iin"])
+            word_error = measure.word_error_lsb(figures["words"], figures["iin"])
+            mean_word = sum(figures["words"]) / len(figures["words"])
+            print(f"segment {name}: Iin {figures['iin'] * 1e6:.3f} uA, {figures['ones']} ones in "
+                  f"{figures['cycles']} cycles, density {figures['density']:.5f}, error {error:+.3f} %FS, "
+                  f"mean word {mean_word:.3f}, word error {word_error:+.3f} LSB, "
+                  f"IDD {figures['idd'] * 1e6:.1f} uA, SENSE {figures['sense']:.4f} V")
+            errors.append(error)
+            word_errors.append(word_error)
+
+        settled = results["50uA"]
+        mean = sum(settled["words"]) / len(settled["words"])
+        wake_cold = stretch_wake(data, plan, cold, cold_edge, COLD_WAKE_WINDOWS, mean, settled["iin"])
+        wake_warm = stretch_wake(data, plan, warm, warm_edge, WARM_WAKE_WINDOWS, mean, settled["iin"])
+
+        times = data["time"]
+        wake_sense = [value for time, value in zip(times, data["v(sense)"]) if cold <= time <= cold + 1e-6]
+        sense_min = min(wake_sense)
+    except measure.MeasureError as problem:
+        print(f"channel measurement failed: {problem}")
+        return 1
+
+    print(f"wake_cold_ns = {wake_cold * 1e9:.1f}")
+    print(f"wake_warm_ns = {wake_warm * 1e9:.1f}")
+    print(f"wake_ns = {max(wake_cold, wake_warm) * 1e9:.1f}")
+    print(f"transfer_error_pct = {abs(measure.worst_abs(errors)):.4f}")
+    print(f"word_error_lsb = {abs(measure.worst_abs(word_errors)):.4f}")
+    print(f"idd_active_ua = {max(figures['idd'] for figures in results.values()) * 1e6:.2f}")
+    print(f"sense_level_v = {results['50uA']['sense']:.4f}")
+    print(f"sense_wake_min_v = {sense_min:.4f}")
+    print(f"cint_pf = {cint * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

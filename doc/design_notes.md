@@ -1,0 +1,53 @@
+# Design notes
+
+Each entry is a failure met while the channel was designed, with its cause and the fix that the design now carries. The figures quoted were read from scratch runs at tt unless a corner is named.
+
+## Input stage and current cells
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A regular-Vt IBP diode left IBP at 0.3 V, and a regular steering switch would not turn on at ss_cold. | pfet_01v8 has a threshold near 1.1 V at ss_cold. | Low-Vt devices for the bias mirrors, cascodes and switches. The IDAC and IFLOOR units stay regular-Vt, because pfet_01v8_lvt has almost twice the threshold mismatch per area. |
+| The regulating amplifier took 270 to 370 ns to settle after release. | A long-L IBP line and 1.7 pF on the common-gate gate. | Split tails with 60 kOhm between them, 0.7 pF on the gate, L = 1 on the IBP line. |
+| IFLOOR came out 27% high, and the IDAC ratio 1% low. | A density-scaled width of 2.6 um falls in another model bin, and unequal finger widths shift the ratio. | IFLOOR units of W = 1.86 um, and 10.4 um fingers in every IDAC unit and the reference. |
+| The common-gate gate sat too high at ss_cold. | The lvt threshold rises as L shrinks. | L = 0.5 (the lowest threshold of the lvt lengths) and W = 120 um. |
+| The dump node rang by 90 to 200 mV. | A shunt regulator and a flipped voltage follower both lacked phase margin or headroom. | A 400 um weak-inversion follower whose gate is set by a replica and a slow servo, with 3.4 pF on the gate. |
+| The SUM clamp oscillated with 2.6 V peak to peak, or leaked microamperes. | A resistor-loaded clamp and followers without headroom. | A current-mode threshold with low-Vt followers, whose mirror passes only current above 10 uA. |
+| Power-down leaked 0.78 uA at ff_hot. | SUM at VDD leaked through the off low-Vt switch and the dump follower. | An NMOS on PDAB in the follower's drain, 39 nA left. |
+| The filtered IDAC line moved by 60 mV when SUM was released, and IDAC then stayed high for microseconds. | In power-down the dump servo pulled its follower's gate to VDD and took microseconds to bring it down, so the boost ran with no path for IDAC and the units sat in triode. When SUM let go the units entered saturation and their channel charge landed on the line. | Power-down pulls the follower gate low, so DUMP has a path from the first nanoseconds, and the servo tail runs at 10 uA so that it settles in about 150 ns. |
+
+## Bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The wake-up boost never acted. | The boost node's pull-up was driven by the wrong polarity of WAKE, so it fought the boost sink. | The pull-up acts in power-down only. |
+| The filtered line jumped by 30 to 60 mV when the boost ended. | The boost device sat on the line with its drain rising to VDD, and its channel charge moved onto the line. | The boost device is diode-connected on its own node and joins the line through a switch, so its gate leaves the line with it. |
+| Every sink dipped at release, and the references took 400 ns. | Power-down switches in the sources of the sinks, and a large boost device on the IBIAS line, coupled their gate charge into the IBIAS line. | The input diode stays on in power-down, the switches sit on the drain side, and the boost sink is short. |
+| IDAC at ff_hot came out 2.1% low. | About 14 nA of leakage through the power-down pull-up and the bypass switches dropped 2.6 mV across a 142 kOhm filter resistor. | High-Vt pull-up and bypass PMOS, and a 35 kOhm filter. |
+| Noise of 62 to 66 nA rms at tt. | VSREF came from a resistor string fed by a short mirror device. The sense node follows VSREF, so its noise drove current through the sense device's 100 kOhm and 2 pF. | VREF and VSREF come from a resistor divider on VDD, which adds only its own thermal noise. |
+| VREF and VSREF moved by 10 to 20 mV at the bit rate, and VREF took 300 ns to settle after release. | 0.1 pF on a 45 kOhm divider does not hold against the OTA's and the comparator's kickback, and 2 pF does not settle within the wake-up window. | 2 pF on each, and a ten times stronger divider of the same ratio joined during the 4-cycle boost window. |
+| Noise of 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, so the mirror multiplies by 2.5. |
+| The IDAC line settled for microseconds after release, and the 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 35 kOhm filter (150 ns), and the fixes to the dump node above. |
+
+## Integrator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The recycling mirror ratio fell to 2.9 instead of 4. | The L = 0.25 devices saw about 1 V on the diode side and 0.2 V on the output side. | The diode side is cascoded. |
+| The folding sources sat at the edge of saturation at ss_cold. | A plain diode set the PMOS cascode bias. | A triode device with a cascode replica sets it. |
+| The loop showed a right-half-plane pole with the real bias block. | The swing limit devices had their gates on VREF, and their overlap capacitance from VINT into the high-impedance VREF closed a positive loop through the non-inverting input. | The limit devices take their gates from the cascode bias lines, and the stability bench stops on a rising phase. |
+| Clamps from VINT to a rail either leaked or gave way, and a first limiter latched. | 0.1 V between the linear range and the limit, and an OTA able to drive 250 uA. | A small pair compares VINT with its own limits and starves the recycling diode on the outward side only, after a 2 uA dead zone. |
+| The low swing limit oscillates during wind-down (40 mV at tt, 250 mV at ss_cold). | Not resolved. | Open: overload recovery is not built yet. |
+
+## Comparator and clocking
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The comparator showed about 7 mV of hysteresis. | The StrongARM outputs drove NAND inputs whose capacitance depends on the latch's state, so the last decision loaded one side more. | Inverters buffer both outputs into a NOR latch. |
+| The decimator counted one cycle more than the bench after release. | PD fell while CLK was high, and the plain gating NAND passed a runt pulse. | The clock is gated by the kit's integrated clock gate, which takes PD only while CLK is low. |
+
+## Benches and run time
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The XSPICE override was compared with the default on a 2.2 us run: the bitstreams differ after 35 cycles, as any two accurate runs of a delta-sigma loop do, and the densities agree. |
+| Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
