@@ -26,7 +26,7 @@ $(DECIMATOR_LIB): $(DECIMATOR_RTL)
 
 # Run the channel at 27 C and 1.8 V for one current
 typ: $(DECIMATOR_LIB)
-	$(PYTHON) tools/run_typ.py --iin '$(IIN)'
+	$(PYTHON) tools/run_typ.py --iin='$(IIN)'
 
 # Run every bench at the three corners, with the mismatch samples
 corners: $(DECIMATOR_LIB)

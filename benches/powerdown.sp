@@ -46,13 +46,14 @@ XLW1 word1 0 0 vddb vddb nw1 sky130_fd_sc_hd__inv_1
 XLW0 word0 0 0 vddb vddb nw0 sky130_fd_sc_hd__inv_1
 XLRDY ready 0 0 vddb vddb nrdy sky130_fd_sc_hd__inv_1
 
+.options klu
 .control
 set num_threads=1
 save i(vdd) i(vmeter) v(sense)
-tran 0.1n 2u
-meas tran idd_total avg i(vdd) from=1u to=2u
-meas tran isense avg i(vmeter) from=1u to=2u
-meas tran vsense avg v(sense) from=1u to=2u
+tran 1n 1u 0 2n
+meas tran idd_total avg i(vdd) from=0.5u to=1u
+meas tran isense avg i(vmeter) from=0.5u to=1u
+meas tran vsense avg v(sense) from=0.5u to=1u
 let idd = (-idd_total - isense) * 1e6
 echo "idd_ua = $&idd"
 echo "sense_pd_v = $&vsense"

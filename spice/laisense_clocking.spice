@@ -31,10 +31,15 @@ XCKC CK PDSB VSS VSS VDD VDD CKC sky130_fd_sc_hd__and2_1
 * decimator clock
 XCKD CK VSS VSS VDD VDD CKD sky130_fd_sc_hd__buf_2
 
-* BIT retimed on the falling edge
-* The comparator's delay depends on its overdrive. Sampling its latch half a cycle later
-* makes every IDAC pulse exactly one clock period long.
-XRT CK Q PDSB VDD VSS VSS VDD VDD BITI BITN sky130_fd_sc_hd__dfbbn_1
+* BIT retimed 2 ns after the rising edge
+* The comparator's delay depends on its overdrive, so its latch is sampled by a flip-flop
+* on a delayed clock, and every IDAC pulse is exactly one clock period long. The delay is
+* kept short, because a longer feedback delay widens the integrator's swing and spreads
+* the words of a window beyond 1 LSB of their mean.
+XDL1 CK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__dlygate4sd3_1
+XDL2 CKD1 VSS VSS VDD VDD CKD2 sky130_fd_sc_hd__dlygate4sd3_1
+XDL3 CKD2 VSS VSS VDD VDD CKR sky130_fd_sc_hd__dlygate4sd3_1
+XRT CKR Q PDSB VSS VSS VDD VDD BITI BITN sky130_fd_sc_hd__dfrbp_1
 XBIT BITI VSS VSS VDD VDD BIT sky130_fd_sc_hd__buf_2
 
 * IDAC switch drivers
@@ -48,5 +53,6 @@ CW3 SWS VSS 20f
 CW4 SWD VSS 20f
 CW5 PDSI VSS 3f
 CW6 BITI VSS 3f
+CW8 CKR VSS 3f
 CW7 BITN VSS 3f
 .ends laisense_clocking

@@ -19,7 +19,8 @@ PD_AGAIN = TEDGE + 262 * PERIOD + 35e-9
 STEP_90 = TEDGE + 102.75 * PERIOD
 STEP_10 = TEDGE + 182.75 * PERIOD
 STEP_50 = TEDGE + 262.75 * PERIOD
-LEAD = 2e-9
+LEAD = 0.5e-9
+RETIME = 2e-9
 CINT = 8e-12
 COLUMNS = ["time", "v(bit)", "v(word2)", "v(word1)", "v(word0)", "v(ready)", "v(pd)", "v(sense)",
            "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)"]
@@ -66,9 +67,9 @@ def write_run(folder, vint_step=0.0):
             return 0, 0, 0
         _, first_edge, words, bits = releases[1] if time >= RELEASE_WARM else releases[0]
 
-        # the sample on edge n (edge 1 is the first after release) is held from the falling
-        # edge before it to the one after it, and uses bit n - 3 after the two sync edges
-        edge = int((time - first_edge + PERIOD / 2) // PERIOD) + 1
+        # the sample on edge n (edge 1 is the first after release) is held from just after
+        # edge n - 1 to just after edge n, and uses bit n - 3 after the two sync edges
+        edge = int((time - first_edge - RETIME) // PERIOD) + 2
         bit = bits[edge - 3] if 0 <= edge - 3 < len(bits) else 0
 
         # window w ends on edge 8 w + 2, and its word appears just after that edge
@@ -77,13 +78,15 @@ def write_run(folder, vint_step=0.0):
         word = words[finished - 1] if 1 <= finished <= len(words) else 0
         return bit, word, 1 if finished >= 4 else 0
 
-    segment_start = TEDGE + 5 * PERIOD + 34 * PERIOD - PERIOD / 2 - LEAD
-    segment_stop = TEDGE + 5 * PERIOD + 97 * PERIOD + PERIOD / 2 - LEAD
+    segment_start = TEDGE + 5 * PERIOD + 34 * PERIOD - PERIOD - LEAD
+    segment_stop = TEDGE + 5 * PERIOD + 97 * PERIOD - LEAD
     rows = []
     steps = int(STOP / 1e-9)
     for index in range(steps + 1):
         time = index * 1e-9
-        bit, word, ready = state(time)
+        # evaluate the state a hair after the grid point, so that rounding of the grid
+        # never moves an edge by a whole step
+        bit, word, ready = state(time + 1e-13)
         iin = 90e-6 if STEP_90 < time < STEP_10 else 10e-6 if STEP_10 < time < STEP_50 else 50e-6
         fraction = min(1.0, max(0.0, (time - segment_start) / (segment_stop - segment_start)))
         rows.append([time, VDD * bit, VDD * (word >> 2 & 1), VDD * (word >> 1 & 1), VDD * (word & 1),
@@ -190,7 +193,7 @@ def test_decimator_disagreeing_with_bit_fails(tmp_path):
     header = lines[0].split()
     bit = header.index("v(bit)")
     # hold BIT high over window 5, the first of the 50 uA segment, whose word stays 4
-    start_ns = int((TEDGE + 5 * PERIOD + 34 * PERIOD - PERIOD / 2) * 1e9)
+    start_ns = int((TEDGE + 5 * PERIOD + 34 * PERIOD - PERIOD) * 1e9)
     for index in range(start_ns + 1, start_ns + 8 * 25):
         fields = lines[index + 1].split()
         fields[bit] = f"{VDD:.9e}"

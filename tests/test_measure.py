@@ -15,23 +15,23 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 # density correction
 
 def test_corrected_density_known_answer():
-    # 29 ones in 64 cycles, VINT - SUM up by 0.1 V on 8 pF: 0.8 pC more, or 0.005 of 64 pulses
-    density = measure.corrected_density(29, 64, 0.1, 8e-12, 25e-9)
+    # IDAC on for 29 of 64 cycles, VINT - SUM up by 0.1 V on 8 pF: 0.8 pC more, or 0.005 of 64 pulses
+    density = measure.corrected_density(29 / 64, 64, 0.1, 8e-12, 25e-9)
     assert density == pytest.approx(29 / 64 + 0.005, abs=1e-9)
 
 
 def test_corrected_density_sign_follows_vint():
-    up = measure.corrected_density(32, 64, 0.05, 8e-12, 25e-9)
-    down = measure.corrected_density(32, 64, -0.05, 8e-12, 25e-9)
+    up = measure.corrected_density(0.5, 64, 0.05, 8e-12, 25e-9)
+    down = measure.corrected_density(0.5, 64, -0.05, 8e-12, 25e-9)
     assert up > 0.5 > down
     assert up - 0.5 == pytest.approx(0.5 - down)
 
 
 def test_corrected_density_rejects_nonsense():
     with pytest.raises(measure.MeasureError):
-        measure.corrected_density(65, 64, 0.0, 8e-12, 25e-9)
+        measure.corrected_density(1.1, 64, 0.0, 8e-12, 25e-9)
     with pytest.raises(measure.MeasureError):
-        measure.corrected_density(10, 64, 0.0, 0.0, 25e-9)
+        measure.corrected_density(0.2, 64, 0.0, 0.0, 25e-9)
 
 
 def test_transfer_error_known_answer():

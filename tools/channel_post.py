@@ -21,9 +21,10 @@ COLD_WAKE_WINDOWS = 12
 WARM_WAKE_WINDOWS = 8
 REPLICA_RAMP_V = 1.0
 
-# Cint is sampled this long before each falling edge, once SUM has settled from the last
-# IDAC switching and before the next one starts.
-SAMPLE_LEAD_S = 2e-9
+# BIT is retimed a few ns after each rising edge, so the IDAC pulse that the decimator
+# samples on edge n runs from just after edge n - 1 to just after edge n. Cint is sampled
+# this long before a rising edge, when SUM has settled and the next switching is yet to come.
+SAMPLE_LEAD_S = 0.5e-9
 
 
 def words_of(data, vdd, instants):
@@ -52,13 +53,17 @@ def segment_figures(data, plan, release_edge, first, last, cint):
     for window in range(first, last + 1):
         edges += measure.window_sample_edges(release_edge, period, window)
 
-    # count the ones the decimator sees
-    # BIT changes on falling edges, so each rising-edge sample is a whole IDAC pulse from the
-    # falling edge before it to the one after it.
-    samples = [measure.logic_level(measure.interpolate(times, data["v(bit)"], edge), vdd) for edge in edges]
+    # count the ones the decimator sees, in the middle of each pulse
+    samples = [measure.logic_level(measure.interpolate(times, data["v(bit)"], edge - period / 2), vdd)
+               for edge in edges]
     ones = sum(samples)
-    start = edges[0] - period / 2 - SAMPLE_LEAD_S
-    stop = edges[-1] + period / 2 - SAMPLE_LEAD_S
+
+    # time with IDAC into SUM
+    # The segment ends fall between pulses that are shifted by the retiming delay, so the
+    # IDAC time is taken from the BIT waveform itself rather than from the count.
+    start = edges[0] - period - SAMPLE_LEAD_S
+    stop = edges[-1] - SAMPLE_LEAD_S
+    on_fraction = measure.average(times, data["v(bit)"], start, stop) / vdd
 
     # charge left on Cint between the segment's ends
     def held(instant):
@@ -66,7 +71,7 @@ def segment_figures(data, plan, release_edge, first, last, cint):
                 - measure.interpolate(times, data["v(xdut.sum)"], instant))
 
     delta_v = held(stop) - held(start)
-    density = measure.corrected_density(ones, len(edges), delta_v, cint, period)
+    density = measure.corrected_density(on_fraction, len(edges), delta_v, cint, period)
     iin = measure.average(times, data["i(vmeter)"], start, stop)
     idd = -measure.average(times, data["i(vdd)"], start, stop) - iin
     sense = measure.average(times, data["v(sense)"], start, stop)

@@ -142,19 +142,20 @@ def ideal_density(iin):
     return (iin - IFLOOR_NOMINAL_A) / FULL_SCALE_A
 
 
-def corrected_density(ones, cycles, delta_v, cint, period, idac=IDAC_NOMINAL_A):
+def corrected_density(on_fraction, cycles, delta_v, cint, period, idac=IDAC_NOMINAL_A):
     """Density of a segment corrected by the charge left on Cint.
 
-    delta_v is the change of V(VINT) - V(SUM) between the segment's ends, sampled at the
-    same clock phase. A rise of VINT means charge that the ones did not yet remove.
+    on_fraction is the share of the segment's time with IDAC flowing into SUM, and
+    delta_v the change of V(VINT) - V(SUM) between the segment's ends, sampled at the same
+    clock phase. A rise of VINT means charge that the ones did not yet remove.
     """
     if cycles <= 0:
         raise MeasureError("a segment needs at least one cycle")
-    if not 0 <= ones <= cycles:
-        raise MeasureError(f"{ones} ones in {cycles} cycles")
+    if not 0.0 <= on_fraction <= 1.0:
+        raise MeasureError(f"IDAC on for {on_fraction:.3f} of the segment")
     if cint <= 0:
         raise MeasureError(f"Cint of {cint:.3e} F is not positive")
-    return ones / cycles + cint * delta_v / (cycles * period * idac)
+    return on_fraction + cint * delta_v / (cycles * period * idac)
 
 
 def transfer_error_pct(density, iin):

@@ -21,7 +21,7 @@ IIN_MAX_A = 120e-6
 
 def parse_current(text):
     """A current in amperes from SPICE notation such as 40u or 4.5e-5."""
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)[aA]?\s*", text)
+    match = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munp]?)[aA]?\s*", text)
     if not match:
         raise ValueError(f"IIN={text!r} is not a current (write it as 40u or 40e-6)")
     value = float(match.group(1)) * SUFFIXES[match.group(2)]
