@@ -3,7 +3,7 @@ laisense channel
 * timing plan
 * Windows of the decimator end on rising edges 10, 18, 26 ... after a release. The cold
 * stretch holds 32 windows (50 uA to window 12, 90 uA to 22, 10 uA to 32), then PD is
-* high for about 1 us, and the warm stretch holds 8 more windows at 50 uA. Each current
+* high for about 1 us, and the warm stretch holds 6 more windows at 50 uA. Each current
 * step comes three quarters of a cycle after a window ends, once the last pulse is over.
 .param vdd=1.8
 .param period=25n
@@ -16,7 +16,7 @@ laisense channel
 .param tstep3={tcold + 0.75*period}
 .param tpdon={tcold + 35n}
 .param trel2={tedge + 303.2*period}
-.param tstop={tedge + 304*period + 65*period + 20n}
+.param tstop={tedge + 304*period + 49*period + 20n}
 
 * supplies
 VDD vdd 0 {vdd}
@@ -97,14 +97,14 @@ VREP rep 0 pwl(0 0 {tstop} 1)
 .control
 set num_threads=1
 save v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint) v(xdut.sum)
-+ i(vmeter) i(vdd) i(vrep)
++ i(vmeter) i(vdd) i(vrep) v(ibias)
 run
 linearize v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint) v(xdut.sum)
-+ i(vmeter) i(vdd) i(vrep)
++ i(vmeter) i(vdd) i(vrep) v(ibias)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint)
-+ v(xdut.sum) i(vmeter) i(vdd) i(vrep)
++ v(xdut.sum) i(vmeter) i(vdd) i(vrep) v(ibias)
 print plan_period plan_tedge plan_release_cold plan_release_warm plan_vdd > plan.txt
 .endc
 .end

@@ -87,14 +87,14 @@ VREP rep 0 pwl(0 0 {tstop} 1)
 .control
 set num_threads=1
 save v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint) v(xdut.sum)
-+ i(vmeter) i(vdd) i(vrep)
++ i(vmeter) i(vdd) i(vrep) v(ibias)
 run
 linearize v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint) v(xdut.sum)
-+ i(vmeter) i(vdd) i(vrep)
++ i(vmeter) i(vdd) i(vrep) v(ibias)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint)
-+ v(xdut.sum) i(vmeter) i(vdd) i(vrep)
++ v(xdut.sum) i(vmeter) i(vdd) i(vrep) v(ibias)
 print plan_period plan_tedge plan_release_cold plan_release_warm plan_vdd > plan.txt
 .endc
 .end

@@ -21,7 +21,8 @@ covers it. A run that is not built yet is named as such, and its row stands in
        IFLOOR come out 0.6 to 0.7% low and the transfer error at 90 uA grows by up to 0.65% FS.
      - costs transfer error
      - IBIAS is defined at 0.7 V and the bench returns its 10 MOhm to 0.7 V. The bias block
-       holds the pin near 0.7 V with a diode of W/L = 2.
+       holds the pin at 0.57 to 0.68 V over the corners with a diode of W/L = 8, so at most
+       13 nA (0.13%) flows through the bench resistor.
      - ``channel`` (transfer_error_pct) at every corner
    * - 2
      - Correcting the density by Cint times the change of VINT alone, with a nominal Cint,
@@ -83,16 +84,20 @@ covers it. A run that is not built yet is named as such, and its row stands in
      - From a cold release a 4.9 pF mirror line charged by 10 uA takes 735 ns at ss_cold, so the
        first clean word comes at 1050 ns.
      - costs wake-up at ss_cold
-     - A boost charges the line at ten times the reference current for the 4 cycles of the
-       wake-up window, through a diode of ten times the reference width, so the line lands at
-       its working level.
+     - A 150 uA boost through a short diode sized to sit at the reference's level charges the
+       line during the 4-cycle wake-up window, and the line filter's 150 ns time constant
+       removes what is left before the fourth word.
      - ``channel`` (wake_ns) at every corner
    * - 11
      - The noise table ignored flicker and the mirror ratio. The IBIAS input device alone,
        multiplied by 10 into IDAC, gives about 21 nA and 31 to 38 nA in all.
      - margin on noise
-     - An RC filter on the IDAC mirror line, bypassed during the boost. The noise deck prints
-       the filter resistor's own contribution and fails if it is zero.
+     - An RC filter on the IDAC mirror line, bypassed during the boost, with 6 pF of MIM
+       beside the unit gates because the filter resistor's own kT/C noise does not fall with a
+       larger resistor. The reference runs at 40 uA, so that the mirror into IDAC multiplies
+       by 2.5, and VSREF comes from a resistor divider, whose noise the sense node would
+       otherwise carry into the sense device. The noise deck prints the filter resistor's own
+       contribution and fails if it is zero.
      - ``noise`` at 27 and 85 C
    * - 12
      - A wake-up soon after a burst finds the mirror line still charged. The boost drives it
@@ -100,9 +105,9 @@ covers it. A run that is not built yet is named as such, and its row stands in
        later. The wake-up row starts with PD high and never sees this.
      - costs wake-up after a burst
      - Raw PD pulls the mirror line to VDD on both sides of the filter, so every release starts
-       from the same state. The boost pulls the line through a scaled diode to its working
-       level rather than past it. wake_ns is the worse of a cold release and a release after a
-       burst with PD high for 1 us.
+       from the same state. The boost pulls the line through a diode sized to land at its
+       working level rather than past it, and the filter settles in 150 ns. wake_ns is the
+       worse of a cold release and a release after a burst with PD high for 1 us.
      - ``channel`` (wake_cold_ns, wake_warm_ns, wake_ns)
    * - 13
      - The specification judges transfer error with the core extracted, and sense deviation and

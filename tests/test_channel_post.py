@@ -14,7 +14,7 @@ TEDGE = 5e-9
 VDD = 1.8
 RELEASE_COLD = TEDGE + 4.2 * PERIOD
 RELEASE_WARM = TEDGE + 303.2 * PERIOD
-STOP = TEDGE + 369 * PERIOD + 20e-9
+STOP = TEDGE + 353 * PERIOD + 20e-9
 PD_AGAIN = TEDGE + 262 * PERIOD + 35e-9
 STEP_90 = TEDGE + 102.75 * PERIOD
 STEP_10 = TEDGE + 182.75 * PERIOD
@@ -23,7 +23,7 @@ LEAD = 0.5e-9
 RETIME = 2e-9
 CINT = 8e-12
 COLUMNS = ["time", "v(bit)", "v(word2)", "v(word1)", "v(word0)", "v(ready)", "v(pd)", "v(sense)",
-           "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)"]
+           "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)", "v(ibias)"]
 
 
 def spread(ones, windows=8):
@@ -41,7 +41,7 @@ def stretch_words(wake_words, segments):
 
 
 COLD_WORDS = stretch_words([0, 1, 2, 4], [([], spread(29)), ([7, 7], spread(54)), ([0, 0], spread(3))])
-WARM_WORDS = [4, 3, 4, 4, 3, 4, 4, 3]
+WARM_WORDS = [4, 3, 4, 4, 3, 4]
 
 
 def bits_for(words):
@@ -91,7 +91,7 @@ def write_run(folder, vint_step=0.0):
         fraction = min(1.0, max(0.0, (time - segment_start) / (segment_stop - segment_start)))
         rows.append([time, VDD * bit, VDD * (word >> 2 & 1), VDD * (word >> 1 & 1), VDD * (word & 1),
                      VDD * ready, 0.0, 0.6, 0.9 + vint_step * fraction, 0.85, iin, -(iin + 400e-6),
-                     -CINT * 1.0 / STOP])
+                     -CINT * 1.0 / STOP, 0.62])
     with open(os.path.join(folder, "channel.txt"), "w") as handle:
         handle.write(" ".join(COLUMNS) + "\n")
         for row in rows:

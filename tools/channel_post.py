@@ -10,15 +10,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import laisense_measure as measure  # noqa: E402
 
 COLUMNS = ["time", "v(bit)", "v(word2)", "v(word1)", "v(word0)", "v(ready)", "v(pd)", "v(sense)",
-           "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)"]
+           "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)", "v(ibias)"]
 PLAN_KEYS = ["plan_period", "plan_tedge", "plan_release_cold", "plan_release_warm", "plan_vdd"]
 
 # Windows after each release: (name, first window, last window). The cold stretch runs at
-# 50 uA to window 12, 90 uA to 22 and 10 uA to 32; the warm stretch at 50 uA to window 8,
+# 50 uA to window 12, 90 uA to 22 and 10 uA to 32; the warm stretch at 50 uA to window 6,
 # and its words are held to the cold 50 uA segment's mean.
 COLD_SEGMENTS = [("50uA", 5, 12), ("90uA", 15, 22), ("10uA", 25, 32)]
 COLD_WAKE_WINDOWS = 12
-WARM_WAKE_WINDOWS = 8
+WARM_WAKE_WINDOWS = 6
 REPLICA_RAMP_V = 1.0
 
 # BIT is retimed a few ns after each rising edge, so the IDAC pulse that the decimator
@@ -75,6 +75,7 @@ def segment_figures(data, plan, release_edge, first, last, cint):
     iin = measure.average(times, data["i(vmeter)"], start, stop)
     idd = -measure.average(times, data["i(vdd)"], start, stop) - iin
     sense = measure.average(times, data["v(sense)"], start, stop)
+    ibias = measure.average(times, data["v(ibias)"], start, stop)
 
     # words of the segment, read half a cycle after each window ends
     ends = [measure.window_end(release_edge, period, window) for window in range(first, last + 1)]
@@ -88,7 +89,7 @@ def segment_figures(data, plan, release_edge, first, last, cint):
         if word != counted:
             raise measure.MeasureError(f"window {first + index}: WORD is {word} but BIT holds {counted} ones")
     return {"ones": ones, "cycles": len(edges), "density": density, "iin": iin, "idd": idd,
-            "sense": sense, "words": words}
+            "sense": sense, "ibias": ibias, "words": words}
 
 
 def stretch_wake(data, plan, release, release_edge, windows, settled_mean, iin):
@@ -153,6 +154,7 @@ def main():
     print(f"idd_active_ua = {max(figures['idd'] for figures in results.values()) * 1e6:.2f}")
     print(f"sense_level_v = {results['50uA']['sense']:.4f}")
     print(f"sense_wake_min_v = {sense_min:.4f}")
+    print(f"ibias_pin_v = {results['50uA']['ibias']:.4f}")
     print(f"cint_pf = {cint * 1e12:.4f}")
     return 0
 

@@ -28,6 +28,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | Noise of 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, so the mirror multiplies by 2.5. |
 | The IDAC line settled for microseconds after release, and the 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 35 kOhm filter (150 ns), and the fixes to the dump node above. |
 
+| IDAC reads about 2% low at ss_cold (transfer error 1.8% at 90 uA). | PREF sits near 0.3 V at ss_cold, because the regular-Vt reference needs 1.3 V of gate drive there, and the NMOS sink's current falls by 2% from the input diode's drain voltage to 0.3 V. A cascode has no room. | Open. A follower between the reference's drain and its gate would lift the sink's node by a threshold. |
+
 ## Integrator
 
 | Failure | Cause | Fix |
@@ -43,6 +45,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | Failure | Cause | Fix |
 |---|---|---|
 | The comparator showed about 7 mV of hysteresis. | The StrongARM outputs drove NAND inputs whose capacitance depends on the latch's state, so the last decision loaded one side more. | Inverters buffer both outputs into a NOR latch. |
+| Settled words at 50 uA spread over 2 to 5 around their mean of 3.6, so the wake-up measure never found a settled window. | BIT was retimed on the falling edge, half a cycle after the decision. That excess loop delay widened the integrator's swing beyond one IDAC step, and the bitstream clustered. | BIT is retimed by a flip-flop on the clock delayed by three kit delay cells (about 2 ns), which keeps every IDAC pulse one period long with little excess delay. |
 | The decimator counted one cycle more than the bench after release. | PD fell while CLK was high, and the plain gating NAND passed a runt pulse. | The clock is gated by the kit's integrated clock gate, which takes PD only while CLK is low. |
 
 ## Benches and run time
