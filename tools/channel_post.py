@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """laisense channel figures"""
 
-import argparse
 import os
 import sys
 
@@ -102,14 +101,10 @@ def stretch_wake(data, plan, release, release_edge, windows, settled_mean, iin):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Figures of the laisense channel bench")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
-    arguments = parser.parse_args()
-
-    print(f"reading {arguments.dir}")
+    folder = measure.run_folder("Figures of the laisense channel bench")
     try:
-        plan = measure.read_plan(os.path.join(arguments.dir, "plan.txt"), PLAN_KEYS)
-        data = measure.read_wrdata(os.path.join(arguments.dir, "channel.txt"), COLUMNS)
+        plan = measure.read_plan(os.path.join(folder, "plan.txt"), PLAN_KEYS)
+        data = measure.read_wrdata(os.path.join(folder, "channel.txt"), COLUMNS)
         period, tedge = plan["plan_period"], plan["plan_tedge"]
         cint = replica_cint(data)
         print(f"Cint from the replica = {cint * 1e12:.4f} pF")

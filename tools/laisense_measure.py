@@ -1,5 +1,6 @@
 """laisense measurements"""
 
+import argparse
 import math
 import os
 
@@ -16,6 +17,15 @@ class MeasureError(Exception):
 
 
 # reading ngspice output
+
+def run_folder(description):
+    """The run folder of a post script: --dir, else $SIGNOFF_DIR, else the current folder."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    folder = parser.parse_args().dir
+    print(f"reading {folder}")
+    return folder
+
 
 def read_wrdata(path, columns):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """laisense transfer error from block figures"""
 
-import argparse
 import os
 import sys
 
@@ -33,16 +32,12 @@ def transfer_errors(parameters):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Transfer error of the laisense model on block figures")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
-    arguments = parser.parse_args()
-
-    print(f"reading {arguments.dir}")
+    folder = measure.run_folder("Transfer error of the laisense model on block figures")
     try:
-        blocks = measure.read_plan(os.path.join(arguments.dir, "blocks.txt"), BLOCK_KEYS)
+        blocks = measure.read_plan(os.path.join(folder, "blocks.txt"), BLOCK_KEYS)
         parameters = parameters_from(blocks)
         errors = transfer_errors(parameters)
-        model.write_parameters(os.path.join(arguments.dir, "model_parameters.txt"), parameters)
+        model.write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
     except (measure.MeasureError, model.ModelError) as problem:
         print(f"mismatch measurement failed: {problem}")
         return 1
