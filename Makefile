@@ -42,7 +42,7 @@ test: pytest signoff
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest==9.2.0
 
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -v tests

@@ -20,7 +20,25 @@ Every analog block is a hand-written SPICE subcircuit of kit devices and kit sta
 
 Each figure below comes from the schematic (no block is drawn yet) and names the run that made it. The runs are `signoff sim signoff/laisense.toml BENCH --corner CORNER`, whose benches are listed in signoff/laisense.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.098 | 0.243 | 0.078 | channel | schematic |
+| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.079 | 1.80 | 1.05 | channel | schematic |
+| Transfer error under mismatch, worst of 30 samples | at most 2.5 %FS | 1.33 | | | mismatch | schematic block figures and the model equation |
+| Sense-node deviation over 0 to 100 uA | at most 15 mV | 2.97 | 3.27 | 2.86 | sense | schematic |
+| Input-referred noise, 10 kHz to 2.5 MHz, at 27 C and 85 C | at most 40 nA rms (stretch 25) | 34.0, 34.7 | | | noise | schematic, estimated from .noise |
+| Wake-up, worse of a cold release and a release after 1 us of PD | at most 1000 ns (stretch 400) | 445 | 645 | 445 | channel | schematic |
+| Power-down supply current, sensed current excluded | at most 2 uA at ff_hot | | | 0.71 | powerdown | schematic |
+| Active supply current, sensed current excluded | at most 850 uA at tt | 478 | 423 | 510 | channel | schematic |
+| Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 68.2 | 70.2 | 67.4 | stab_int | schematic |
+| Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 67.9 | 66.5 | 67.4 | stab_rgc | schematic |
+| Model agreement | at most 0.5 %FS | | | | model | not built yet |
+| SENSE level at 50 uA (reported) | | 0.598 V | 0.530 V | 0.665 V | channel | schematic |
+| SENSE minimum during wake-up (reported) | | 0.570 V | 0.462 V | 0.646 V | channel | schematic |
+| IBIAS pin level (reported) | | 0.618 V | 0.671 V | 0.573 V | channel | schematic |
+| Cint from the replica MIM (reported) | | 8.04 pF | 9.07 pF | 7.07 pF | channel | schematic |
+
+The transfer error at ss_cold is the largest of the binding figures. There IDAC reads about 2% low because its reference node sits near 0.3 V, where the NMOS sink that feeds it loses current (see the design notes). The stretch rows for noise and wake-up are missed. The channel bench took 5.4 and 8.3 CPU minutes at tt in two runs on its own, and 5.7 to 6.1 at each corner with the three corners in parallel, against the plan's budget of 5. The run time of this shared machine varies by that much from run to run, and the bench is over budget either way.
 
 Rows that are not met, and every part that is not built yet, are listed with their reasons in [signoff/pending](signoff/pending). The design choices and the failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
 
