@@ -25,7 +25,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | IDAC at ff_hot came out 2.1% low. | About 14 nA of leakage through the power-down pull-up and the bypass switches dropped 2.6 mV across a 142 kOhm filter resistor. | High-Vt pull-up and bypass PMOS, and a 35 kOhm filter. |
 | Noise of 62 to 66 nA rms at tt. | VSREF came from a resistor string fed by a short mirror device. The sense node follows VSREF, so its noise drove current through the sense device's 100 kOhm and 2 pF. | VREF and VSREF come from a resistor divider on VDD, which adds only its own thermal noise. |
 | VREF and VSREF moved by 10 to 20 mV at the bit rate, and VREF took 300 ns to settle after release. | 0.1 pF on a 45 kOhm divider does not hold against the OTA's and the comparator's kickback, and 2 pF does not settle within the wake-up window. | 2 pF on each, and a ten times stronger divider of the same ratio joined during the 4-cycle boost window. |
-| Noise of 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, so the mirror multiplies by 2.5. |
+| Noise of 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, and 6 pF of MIM sits on the line beside the unit gates with a 14 kOhm filter resistor (the same 150 ns). The noise bench then read 34.0 nA at 27 C and 34.7 nA at 85 C. The IBIAS input diode, whose noise the mirrors still multiply by 10 into IDAC, is now the largest term. |
 | The IDAC line settled for microseconds after release, and the 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 35 kOhm filter (150 ns), and the fixes to the dump node above. |
 
 | IDAC reads about 2% low at ss_cold (transfer error 1.8% at 90 uA). | PREF sits near 0.3 V at ss_cold, because the regular-Vt reference needs 1.3 V of gate drive there, and the NMOS sink's current falls by 2% from the input diode's drain voltage to 0.3 V. A cascode has no room. | Open. A follower between the reference's drain and its gate would lift the sink's node by a threshold. |
@@ -52,5 +52,5 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The XSPICE override was compared with the default on a 2.2 us run: the bitstreams differ after 35 cycles, as any two accurate runs of a delta-sigma loop do, and the densities agree. |
+| The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The bench still takes 5.4 to 8.3 CPU minutes at tt and stands in signoff/pending. The XSPICE override was compared with the default on one 2.2 us run at tt: the bitstreams part after 35 cycles, as two runs of a delta-sigma loop at different time steps do, and both hold 33 ones in the 93 cycles compared. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
