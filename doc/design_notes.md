@@ -23,7 +23,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The filtered line jumped by 30 to 60 mV when the boost ended. | The boost device sat on the line with its drain rising to VDD, and its channel charge moved onto the line. | The boost device is diode-connected on its own node and joins the line through a switch, so its gate leaves the line with it. |
 | Every sink dipped at release, and the references took 400 ns. | Power-down switches in the sources of the sinks, and a large boost device on the IBIAS line, coupled their gate charge into the IBIAS line. | The input diode stays on in power-down, the switches sit on the drain side, and the boost sink is short. |
 | IDAC at ff_hot came out 2.1% low. | About 14 nA of leakage through the power-down pull-up and the bypass switches dropped 2.6 mV across a 142 kOhm filter resistor. | High-Vt pull-up and bypass PMOS, and a 35 kOhm filter. |
-| Noise of 62 to 66 nA rms at tt. | VSREF came from a resistor string fed by a short mirror device. The sense node follows VSREF, so its noise drove current through the sense device's 100 kOhm and 2 pF. | VREF and VSREF come from a resistor divider on VDD, which adds only its own thermal noise. |
+| Noise of 62 to 66 nA rms at tt. | VSREF came from a resistor string fed by a short mirror device. The sense node follows VSREF, so its noise drove current through the sense device's 100 kOhm and 2 pF. | VREF and VSREF come from a resistor divider on VDD, which adds only its own thermal noise. Note that the SENSE level now follows VDD (0.530 V at ss_cold, 0.665 V at ff_hot in the channel bench); the sense-deviation row bounds only its movement with Iin. |
 | VREF and VSREF moved by 10 to 20 mV at the bit rate, and VREF took 300 ns to settle after release. | 0.1 pF on a 45 kOhm divider does not hold against the OTA's and the comparator's kickback, and 2 pF does not settle within the wake-up window. | 2 pF on each, and a ten times stronger divider of the same ratio joined during the 4-cycle boost window. |
 | Noise of 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, and 6 pF of MIM sits on the line beside the unit gates with a 14 kOhm filter resistor (the same 150 ns). The noise bench then read 34.0 nA at 27 C and 34.7 nA at 85 C. The IBIAS input diode, whose noise the mirrors still multiply by 10 into IDAC, is now the largest term. |
 | The IDAC line settled for microseconds after release, and the 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 35 kOhm filter (150 ns), and the fixes to the dump node above. |
