@@ -4,7 +4,8 @@ Design review
 The plan of laisense was reviewed against its specification before any circuit was drawn,
 and again later by reading. Each finding below came with a concrete failing case worked
 through the plan. The table gives the fix that the design carries and the test or run that
-covers it. A run that is not built yet is named as such, and its row stands in
+covers it. The figures in the fix column come from the schematic, in the benches named in
+the last column. A run that is not built yet is named as such, and its row stands in
 ``signoff/pending``.
 
 .. list-table::

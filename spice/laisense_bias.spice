@@ -40,7 +40,7 @@ XRV1 VREF VSREF VSS sky130_fd_pr__res_high_po w=0.35 l=26.5
 XRV2 VSREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=63.6
 + $ 60 kOhm, VSREF = 0.33 VDD
 XPFAST FASTTOP WAKEB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-+ $ powers a ten times stronger divider of the same ratio during the boost, 9 ns instead of 90 ns
++ $ powers a ten times stronger divider of the same ratio during the boost
 XRW0 FASTTOP FASTREF VSS sky130_fd_pr__res_high_po w=3.5 l=100.6
 + $ 9.5 kOhm, the main divider's geometry ten times wider
 XRW1 FASTREF FASTSREF VSS sky130_fd_pr__res_high_po w=3.5 l=26.5
@@ -54,7 +54,7 @@ XSFR FASTREF WAKE VREF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps
 XSFS FASTSREF WAKE VSREF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 + $ joins the fast tap to VSREF during the boost
 XCV1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-+ $ 2 pF holds VREF against the OTA's and the comparator's kickback, 90 ns with the divider
++ $ 2 pF holds VREF against the OTA's and the comparator's kickback
 XCV2 VSREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 + $ 2 pF, so the sense node does not follow the switching into the sense device
 
@@ -66,7 +66,7 @@ XCV2 VSREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRF PREF PGATE VSS sky130_fd_pr__res_high_po w=0.35 l=14.8
 + $ 14 kOhm, with 10.4 pF on the line a 150 ns time constant, 1 MHz corner
 XCF PGATE VSS sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-+ $ 6 pF beside the 4.4 pF of unit gates, cuts the filter's own kT/C noise from 25 to 17 nA
++ $ 6 pF beside the 4.4 pF of unit gates, cut the filter's own kT/C noise from 25 to 16 nA
 XTB1 PREF WAKE PGATE VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 + $ bypass, NMOS half, a few kOhm so PREF and the line fall together
 XTB2 PREF WAKEB PGATE VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -82,16 +82,16 @@ XMPU2 PGATE PDAB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.5 as=0.29 ad=0.29 p
 * A short diode sized to sit at the reference's level at 150 uA joins the line while WAKE
 * is high and pulls it to its working level, not past it. Its gate leaves the line with
 * it: a boost device left on the line dumps its channel charge there when its drain
-* rises. Its level tracks the reference within 20 mV over the corners, and the 150 ns
-* filter removes the rest before the fourth word.
+* rises. Its width was chosen at tt, and the 150 ns filter removes what it leaves at
+* the other corners.
 XMPB PBOOST PBOOST VDD VDD sky130_fd_pr__pfet_01v8 W=33 L=0.5 nf=4 as=5.3 ad=5.3 ps=37.2 pd=37.2
-+ $ same Vsg at 150 uA as the reference at 40 uA, small gate
++ $ near the reference's Vsg at 150 uA, small gate
 XTD1 PBOOST WAKE PGATE VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 + $ joins the boost diode to the line, NMOS half
 XTD2 PBOOST WAKEB PGATE VDD sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 + $ joins the boost diode to the line, PMOS half, high Vt for little leakage
 XMNB PBOOSTS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=290 L=1 as=84.1 ad=84.1 ps=580.6 pd=580.6
-+ $ about 150 uA, short so it loads the IBIAS line little
++ $ about 150 uA by scaling from the IBP sink, short so it loads the IBIAS line little
 XMSB PBOOST WAKE PBOOSTS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 + $ boost enable
 XMPBU PBOOST PDAB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -119,7 +119,7 @@ XREPLICA VSS DUMP_GATE REPLICA REPLICA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 n
 XREPLICA_FEED REPLICA IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + $ 7.5 uA, centres DUMP on VREF over 0 to 125 uA
 XSERVO_TAIL SERVO_TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ $ 10 uA, slews DUMP_GATE from its power-down level in about 150 ns
++ $ 10 uA, brings DUMP_GATE from its power-down level in about 300 ns
 XSERVO_REF SERVO_MIRROR VREF SERVO_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ lvt keeps the tail above 0.25 V
 XSERVO_IN DUMP_GATE REPLICA SERVO_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -130,8 +130,8 @@ XSERVO_OUT DUMP_GATE SERVO_MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad
 + $ matched to SERVO_LOAD
 XSERVO_CAP VDD DUMP_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + $ 3.4 pF holds DUMP_GATE against the follower gate charge at each IDAC edge, lvt stays inverted
-* Power-down pulls DUMP_GATE low, not high. The follower then holds DUMP near 0.45 V as
-* soon as it wakes, so IDAC has a path during the boost and the units stay saturated. From
+* Power-down pulls DUMP_GATE low, not high. The follower then holds DUMP low as soon as
+* it wakes, so IDAC has a path during the boost and the units stay saturated. From
 * VDD the slow servo took microseconds, the units sat in triode, and their channel charge
 * kicked the filtered line when SUM was released.
 XOFF_DUMP DUMP_GATE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -31,7 +31,7 @@ XCKC CK PDSB VSS VSS VDD VDD CKC sky130_fd_sc_hd__and2_1
 * decimator clock
 XCKD CK VSS VSS VDD VDD CKD sky130_fd_sc_hd__buf_2
 
-* BIT retimed 2 ns after the rising edge
+* BIT retimed shortly after the rising edge
 * The comparator's delay depends on its overdrive, so its latch is sampled by a flip-flop
 * on a delayed clock, and every IDAC pulse is exactly one clock period long. The delay is
 * kept short, because a longer feedback delay widens the integrator's swing and spreads

@@ -4,9 +4,9 @@
 
 * StrongARM core
 XM0 TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-+ $ clocked tail, wide so the decision takes well under 1 ns
++ $ clocked tail, wide for a fast decision
 XM1 XM INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-+ $ low-Vt pair keeps gain with VINT down at 0.5 V at ss_cold; offset is absorbed by the loop
++ $ low-Vt pair for VINT down at 0.5 V at ss_cold; offset is absorbed by the loop
 XM2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 + $ matched to XM1
 XM3 OUTM OUTP XM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -38,6 +38,11 @@ def compose(iin, folder):
     with open(os.path.join(ROOT, "benches", "typ.sp")) as handle:
         body = handle.read().split("\n", 1)[1]
     body = re.sub(r"^\.param iin=.*$", f".param iin={iin:.6e}", body, count=1, flags=re.MULTILINE)
+
+    # inline the rig, whose relative includes would not resolve from the run folder
+    with open(os.path.join(ROOT, "benches", "channel_rig.spi")) as handle:
+        rig = handle.read()
+    body = body.replace(".include channel_rig.spi", rig)
     lines = ["laisense typical run",
              f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
              f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",

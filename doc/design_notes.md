@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the channel was designed, with its cause and the fix that the design now carries. The figures quoted were read from scratch runs at tt unless a corner is named.
+Each entry is a failure met while the channel was designed, with its cause and the fix that the design now carries. Every figure here comes from the schematic. Figures quoted with a bench name (channel, noise, sense) come from `signoff sim signoff/laisense.toml BENCH`; the others come from scratch decks of single blocks at tt, outside the repository, unless a corner is named.
 
 ## Input stage and current cells
 
@@ -13,7 +13,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The dump node rang by 90 to 200 mV. | A shunt regulator and a flipped voltage follower both lacked phase margin or headroom. | A 400 um weak-inversion follower whose gate is set by a replica and a slow servo, with 3.4 pF on the gate. |
 | The SUM clamp oscillated with 2.6 V peak to peak, or leaked microamperes. | A resistor-loaded clamp and followers without headroom. | A current-mode threshold with low-Vt followers, whose mirror passes only current above 10 uA. |
 | Power-down leaked 0.78 uA at ff_hot. | SUM at VDD leaked through the off low-Vt switch and the dump follower. | An NMOS on PDAB in the follower's drain, 39 nA left. |
-| The filtered IDAC line moved by 60 mV when SUM was released, and IDAC then stayed high for microseconds. | In power-down the dump servo pulled its follower's gate to VDD and took microseconds to bring it down, so the boost ran with no path for IDAC and the units sat in triode. When SUM let go the units entered saturation and their channel charge landed on the line. | Power-down pulls the follower gate low, so DUMP has a path from the first nanoseconds, and the servo tail runs at 10 uA so that it settles in about 150 ns. |
+| The filtered IDAC line moved by 60 mV when SUM was released, and IDAC then stayed high for microseconds. | In power-down the dump servo pulled its follower's gate to VDD and took microseconds to bring it down, so the boost ran with no path for IDAC and the units sat in triode. When SUM let go the units entered saturation and their channel charge landed on the line. | Power-down pulls the follower gate low, so DUMP has a path from the first nanoseconds, and the servo tail runs at 10 uA so that the gate settles in about 300 ns. |
 
 ## Bias
 
@@ -23,10 +23,10 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The filtered line jumped by 30 to 60 mV when the boost ended. | The boost device sat on the line with its drain rising to VDD, and its channel charge moved onto the line. | The boost device is diode-connected on its own node and joins the line through a switch, so its gate leaves the line with it. |
 | Every sink dipped at release, and the references took 400 ns. | Power-down switches in the sources of the sinks, and a large boost device on the IBIAS line, coupled their gate charge into the IBIAS line. | The input diode stays on in power-down, the switches sit on the drain side, and the boost sink is short. |
 | IDAC at ff_hot came out 2.1% low. | About 14 nA of leakage through the power-down pull-up and the bypass switches dropped 2.6 mV across a 142 kOhm filter resistor. | High-Vt pull-up and bypass PMOS, and a 35 kOhm filter. |
-| Noise of 62 to 66 nA rms at tt. | VSREF came from a resistor string fed by a short mirror device. The sense node follows VSREF, so its noise drove current through the sense device's 100 kOhm and 2 pF. | VREF and VSREF come from a resistor divider on VDD, which adds only its own thermal noise. Note that the SENSE level now follows VDD (0.530 V at ss_cold, 0.665 V at ff_hot in the channel bench); the sense-deviation row bounds only its movement with Iin. |
+| The noise bench read 62 to 66 nA rms at tt. | VSREF came from a resistor string fed by a short mirror device. The sense node follows VSREF, so its noise drove current through the sense device's 100 kOhm and 2 pF. | VREF and VSREF come from a resistor divider on VDD, which adds only its own thermal noise. Note that the SENSE level now follows VDD (0.530 V at ss_cold, 0.665 V at ff_hot in the channel bench); the sense-deviation row bounds only its movement with Iin. |
 | VREF and VSREF moved by 10 to 20 mV at the bit rate, and VREF took 300 ns to settle after release. | 0.1 pF on a 45 kOhm divider does not hold against the OTA's and the comparator's kickback, and 2 pF does not settle within the wake-up window. | 2 pF on each, and a ten times stronger divider of the same ratio joined during the 4-cycle boost window. |
-| Noise of 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, and 6 pF of MIM sits on the line beside the unit gates with a 14 kOhm filter resistor (the same 150 ns). The noise bench then read 34.0 nA at 27 C and 34.7 nA at 85 C. The IBIAS input diode, whose noise the mirrors still multiply by 10 into IDAC, is now the largest term. |
-| The IDAC line settled for microseconds after release, and the 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 35 kOhm filter (150 ns), and the fixes to the dump node above. |
+| The noise bench read 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, and 6 pF of MIM sits on the line beside the unit gates with a 14 kOhm filter resistor (the same 150 ns). The noise bench then read 34.0 nA at 27 C and 34.7 nA at 85 C. The IBIAS input diode, whose noise the mirrors still multiply by 10 into IDAC, is now the largest term. |
+| The IDAC line settled for microseconds after release, and the channel's 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 35 kOhm filter (150 ns), and the fixes to the dump node above. |
 
 | IDAC reads about 2% low at ss_cold (transfer error 1.8% at 90 uA). | PREF sits near 0.3 V at ss_cold, because the regular-Vt reference needs 1.3 V of gate drive there, and the NMOS sink's current falls by 2% from the input diode's drain voltage to 0.3 V. A cascode has no room. | Open. A follower between the reference's drain and its gate would lift the sink's node by a threshold. |
 
@@ -35,6 +35,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | Failure | Cause | Fix |
 |---|---|---|
 | The recycling mirror ratio fell to 2.9 instead of 4. | The L = 0.25 devices saw about 1 V on the diode side and 0.2 V on the output side. | The diode side is cascoded. |
+| IBO sat at 0.27 V at ss_cold, below what the bias block's sink needs. | A W 4 / L 1 pfet diode needed 1.35 V of gate drive at 10 uA. | W 8 / L 0.5. |
 | The folding sources sat at the edge of saturation at ss_cold. | A plain diode set the PMOS cascode bias. | A triode device with a cascode replica sets it. |
 | The loop showed a right-half-plane pole with the real bias block. | The swing limit devices had their gates on VREF, and their overlap capacitance from VINT into the high-impedance VREF closed a positive loop through the non-inverting input. | The limit devices take their gates from the cascode bias lines, and the stability bench stops on a rising phase. |
 | Clamps from VINT to a rail either leaked or gave way, and a first limiter latched. | 0.1 V between the linear range and the limit, and an OTA able to drive 250 uA. | A small pair compares VINT with its own limits and starves the recycling diode on the outward side only, after a 2 uA dead zone. |
@@ -45,12 +46,19 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | Failure | Cause | Fix |
 |---|---|---|
 | The comparator showed about 7 mV of hysteresis. | The StrongARM outputs drove NAND inputs whose capacitance depends on the latch's state, so the last decision loaded one side more. | Inverters buffer both outputs into a NOR latch. |
-| Settled words at 50 uA spread over 2 to 5 around their mean of 3.6, so the wake-up measure never found a settled window. | BIT was retimed on the falling edge, half a cycle after the decision. That excess loop delay widened the integrator's swing beyond one IDAC step, and the bitstream clustered. | BIT is retimed by a flip-flop on the clock delayed by three kit delay cells (about 2 ns), which keeps every IDAC pulse one period long with little excess delay. |
+| Settled words at 50 uA spread over 2 to 5 around their mean of 3.6, so the wake-up measure never found a settled window. | BIT was retimed on the falling edge, half a cycle after the decision. That excess loop delay widened the integrator's swing beyond one IDAC step, and the bitstream clustered. | BIT is retimed by a flip-flop on the clock delayed by three kit delay cells (a few ns), which keeps every IDAC pulse one period long with little excess delay. |
 | The decimator counted one cycle more than the bench after release. | PD fell while CLK was high, and the plain gating NAND passed a runt pulse. | The clock is gated by the kit's integrated clock gate, which takes PD only while CLK is low. |
+
+## Decimator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The d_cosim library was written as a hidden file, and a failed Verilator run still exited with 0. | vlnggen names its output after a .v argument, and the sources are .sv. | The Makefile builds in a cleared folder, checks that the library exists and renames it. |
 
 ## Benches and run time
 
 | Failure | Cause | Fix |
 |---|---|---|
 | The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The bench still takes 5.4 to 8.3 CPU minutes at tt and stands in signoff/pending. The XSPICE override was compared with the default on one 2.2 us run at tt: the bitstreams part after 35 cycles, as two runs of a delta-sigma loop at different time steps do, and both hold 33 ones in the 93 cycles compared. |
+| The channel bench reported Cint as 7.27 pF where the integrator holds 8.04 pF. | Its replica MIM was drawn before the integrator's unit size was fixed. | The replica is the integrator's 16 units of 15.7 um. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
