@@ -50,13 +50,13 @@ XDRVS biti 0 0 vdd vdd sws sky130_fd_sc_hd__inv_2
 XDRVD bitn 0 0 vdd vdd swd sky130_fd_sc_hd__inv_2
 
 * blocks
-XBIAS vdd 0 ibias vref vsref pref pgate ibp ibo pda pdab wake wakeb laisense_bias
+XBIAS vdd 0 ibias vref vsref vlh vll pref pgate ibp ibo pda pdab wake wakeb laisense_bias
 XCORE vdd 0 sensedev sensedev sum vref vsref pref pgate ibp sws swd pdab pdsb floor2 floor1 floor0
 + dac1 dac0 laisense_core
 XIBO ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Cint, seen from SUM with VINT held and the OTA off
-XINT vdd 0 cintsum cintinm cintvint vref vdd vdd 0 0 vdd laisense_integrator
+XINT vdd 0 cintsum cintinm cintvint vref vlh vll vdd vdd 0 0 vdd laisense_integrator
 VCINM cintinm 0 0.85
 VCVINT cintvint 0 0.9
 VCSUM cintsum 0 pwl(0 0.8 {4*period} 0.8 {68*period} 0.9)

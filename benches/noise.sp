@@ -29,10 +29,10 @@ XTIE7 0 0 vddb vddb spare1 dac0 sky130_fd_sc_hd__conb_1
 XTIE8 0 0 vddb vddb spare2 ckc sky130_fd_sc_hd__conb_1
 
 * front end
-XBIAS vdd 0 ibias vref vsref pref pgate ibp ibo pda pdab wake wakeb laisense_bias
+XBIAS vdd 0 ibias vref vsref vlh vll pref pgate ibp ibo pda pdab wake wakeb laisense_bias
 XCORE vdd 0 sensedev sensedev sum vref vsref pref pgate ibp sws swd pdab pdsb floor2 floor1 floor0
 + dac1 dac0 laisense_core
-XINT vdd 0 sum sum vint vref ibo pda pdab pds pdsb laisense_integrator
+XINT vdd 0 sum sum vint vref vlh vll ibo pda pdab pds pdsb laisense_integrator
 XCMP vdd 0 vint vref ckc pds q qb laisense_comparator
 
 * DC servo

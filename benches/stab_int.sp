@@ -27,9 +27,9 @@ xtie_code_c 0 0 vdd vdd tie_spare idac0 sky130_fd_sc_hd__conb_1
 xtie_ckc 0 0 vdd vdd tie_spare2 ckc sky130_fd_sc_hd__conb_1
 
 * blocks
-xbias vdd 0 ibias vref vsref pref pgate ibp ibo pda pdab wake wakeb laisense_bias
+xbias vdd 0 ibias vref vsref vlh vll pref pgate ibp ibo pda pdab wake wakeb laisense_bias
 xcore vdd 0 sense sense sum vref vsref pref pgate ibp sws swd pdab pdsb ifloor2 ifloor1 ifloor0 idac1 idac0 laisense_core
-xint vdd_int 0 sum inm vint vref ibo pda pdab pds pdsb laisense_integrator
+xint vdd_int 0 sum inm vint vref vlh vll ibo pda pdab pds pdsb laisense_integrator
 xcmp vdd 0 vint vref ckc pds q qb laisense_comparator
 xload_q q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_1
 xload_qb qb 0 0 vdd vdd qb_load sky130_fd_sc_hd__inv_1

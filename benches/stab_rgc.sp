@@ -25,7 +25,7 @@ xtie_code_b 0 0 vdd vdd idac1 ifloor0 sky130_fd_sc_hd__conb_1
 xtie_code_c 0 0 vdd vdd tie_spare idac0 sky130_fd_sc_hd__conb_1
 
 * blocks
-xbias vdd 0 ibias vref vsref pref pgate ibp ibo pda pdab wake wakeb laisense_bias
+xbias vdd 0 ibias vref vsref vlh vll pref pgate ibp ibo pda pdab wake wakeb laisense_bias
 xcore vdd 0 sense sensek sum vref vsref pref pgate ibp sws swd pdab pdsb ifloor2 ifloor1 ifloor0 idac1 idac0 laisense_core
 
 * integrator stand-ins: IBO diode and a DC servo that holds SUM at VREF

@@ -1,6 +1,6 @@
 * laisense bias
 
-.subckt laisense_bias VDD VSS IBIAS VREF VSREF PREF PGATE IBP IBO PDA PDAB WAKE WAKEB
+.subckt laisense_bias VDD VSS IBIAS VREF VSREF VLH VLL PREF PGATE IBP IBO PDA PDAB WAKE WAKEB
 
 * IBIAS input
 * The input diode stays on in power-down: IBIAS keeps flowing from outside and returns to
@@ -33,12 +33,16 @@ XMS3 IBO PDAB IBOS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.5
 * the sense node follows into the sense device's 100 kOhm and 2 pF, about 30 nA rms.
 XPDIV DIVTOP PDA VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 + $ power-down switch, about 300 Ohm against 180 kOhm
-XRV0 DIVTOP VREF VSS sky130_fd_pr__res_high_po w=0.35 l=100.6
-+ $ 95 kOhm at 325 Ohm/sq
+XRVH DIVTOP VLH VSS sky130_fd_pr__res_high_po w=0.35 l=37.1
++ $ 35 kOhm at 330 Ohm/sq, VLH = 0.81 VDD
+XRV0 VLH VREF VSS sky130_fd_pr__res_high_po w=0.35 l=63.6
++ $ 60 kOhm
 XRV1 VREF VSREF VSS sky130_fd_pr__res_high_po w=0.35 l=26.5
 + $ 25 kOhm, VREF = 0.47 VDD
-XRV2 VSREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=63.6
-+ $ 60 kOhm, VSREF = 0.33 VDD
+XRV2 VSREF VLL VSS sky130_fd_pr__res_high_po w=0.35 l=21.2
++ $ 20 kOhm, VSREF = 0.33 VDD
+XRVL VLL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42.4
++ $ 40 kOhm, VLL = 0.22 VDD
 XPFAST FASTTOP WAKEB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
 + $ powers a ten times stronger divider of the same ratio during the boost
 XRW0 FASTTOP FASTREF VSS sky130_fd_pr__res_high_po w=3.5 l=100.6
@@ -103,6 +107,8 @@ CW2 PREF VSS 30f
 CW3 PGATE VSS 60f
 CW4 VREF VSS 40f
 CW5 VSREF VSS 30f
+CW15 VLH VSS 5f
+CW16 VLL VSS 5f
 
 CW6 IBP VSS 20f
 CW7 IBO VSS 20f

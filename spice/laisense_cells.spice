@@ -173,42 +173,4 @@ XOFF_CLAMP CLAMP_GATE PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 XPULLUP SUM PDSB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 + $ 120 uA with 0.1 V across it at ss_cold, L=0.5 for low leakage
 
-* estimated wire loads
-Csum SUM VSS 30f
-Cpgate PGATE VSS 60f
-Cpref PREF VSS 20f
-Cvcasp VCASP VSS 20f
-Ccas_idac0 CAS_IDAC0 VSS 8f
-Ccas_idac1 CAS_IDAC1 VSS 10f
-Ccas_floor2 CAS_FLOOR2 VSS 10f
-Ccas_floor1 CAS_FLOOR1 VSS 8f
-Ccas_floor0 CAS_FLOOR0 VSS 6f
-Cidac_drain IDAC_DRAIN VSS 20f
-Cdump DUMP VSS 20f
-Cdump_return DUMP_RETURN VSS 5f
-Cdump_gate DUMP_GATE VSS 10f
-Creplica REPLICA VSS 5f
-Cnbias NBIAS VSS 10f
-Cservo_mirror SERVO_MIRROR VSS 3f
-Cservo_tail SERVO_TAIL VSS 3f
-Cclamp_sum CLAMP_SUM VSS 4f
-Cclamp_tap CLAMP_TAP VSS 3f
-Cclamp_ref CLAMP_REF VSS 4f
-Cclamp_tail CLAMP_TAIL VSS 4f
-Cclamp_mirror CLAMP_MIRROR VSS 3f
-Cclamp_gate CLAMP_GATE VSS 6f
-Cref_source REF_SOURCE VSS 4f
-Cidac_source1 IDAC_SOURCE1 VSS 4f
-Cidac_source2 IDAC_SOURCE2 VSS 4f
-Cidac_source3 IDAC_SOURCE3 VSS 4f
-Cidac_source4 IDAC_SOURCE4 VSS 4f
-Cidac_source5 IDAC_SOURCE5 VSS 4f
-Cfloor_source1 FLOOR_SOURCE1 VSS 2f
-Cfloor_source2 FLOOR_SOURCE2 VSS 2f
-Cfloor_source3 FLOOR_SOURCE3 VSS 2f
-Cfloor_source4 FLOOR_SOURCE4 VSS 2f
-Cfloor_source5 FLOOR_SOURCE5 VSS 2f
-Cfloor_source6 FLOOR_SOURCE6 VSS 2f
-Cfloor_source7 FLOOR_SOURCE7 VSS 2f
-
 .ends laisense_cells

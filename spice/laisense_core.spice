@@ -17,8 +17,4 @@ XINPUT VDD VSS SENSE SENSEK SUM VSREF IBP PDAB PD laisense_input
 XCELLS VDD VSS SUM VREF PREF PGATE IBP SWS SWD PDAB PD PDSB
 + IFLOOR_CODE2 IFLOOR_CODE1 IFLOOR_CODE0 IDAC_CODE1 IDAC_CODE0 laisense_cells
 
-* estimated wire loads
-Cpd PD VSS 10f
-Csum SUM VSS 20f
-
 .ends laisense_core

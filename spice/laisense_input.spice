@@ -64,16 +64,4 @@ XOFF_SENSE MIRROR_SENSE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XOFF_KEEP KEEP_BIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ minimum
 
-* estimated wire loads
-Cgate GATE VSS 15f
-Csense SENSE VSS 20f
-Csum SUM VSS 10f
-Cibp IBP VSS 15f
-Ctail_ref TAIL_REF VSS 4f
-Ctail_sense TAIL_SENSE VSS 4f
-Cmirror_ref MIRROR_REF VSS 4f
-Cmirror_sense MIRROR_SENSE VSS 4f
-Cmirror_up MIRROR_UP VSS 4f
-Ckeep_bias KEEP_BIAS VSS 6f
-
 .ends laisense_input

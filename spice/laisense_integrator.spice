@@ -1,6 +1,6 @@
 * laisense integrator
 
-.subckt laisense_integrator VDD VSS SUM INM VINT VREF IBO PDA PDAB PDS PDSB
+.subckt laisense_integrator VDD VSS SUM INM VINT VREF VLH VLL IBO PDA PDAB PDS PDSB
 
 * bias from IBO
 XPREF IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6          $ reference diode, keeps IBO above 0.5 V at ss_cold, small gate for a fast wake-up
@@ -43,11 +43,6 @@ XPD4 VBP PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XND1 TAILG PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 XND2 VBN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum
 XND3 NL PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum
-
-* swing limit references, 1.45 V and 0.4 V from 5 uA in res_high_po like VREF
-XPB4 VLH IBO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA into the string
-XRLH VLH VLL VSS sky130_fd_pr__res_high_po w=0.35 l=207 $ 207 kOhm at 350 Ohm/sq
-XRLL VLL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=79 $ 79 kOhm
 
 * swing limit
 * Past VLH (below VLL) a pair steers its 7 uA into LDH (LDL). Above a 2 uA dead zone that current
@@ -122,8 +117,6 @@ CWVBN VBN VSS 10f
 CWVBP VBP VSS 10f
 CWVBQ VBQ VSS 2f
 CWIBO IBO VSS 10f
-CWVLH VLH VSS 5f
-CWVLL VLL VSS 5f
 CWLDH LDH VSS 3f
 CWLDL LDL VSS 3f
 CWLN LN VSS 2f
