@@ -5,13 +5,18 @@ DECIMATOR_DIR := $(ROOT)/build/decimator
 DECIMATOR_LIB := $(DECIMATOR_DIR)/laisense_decimator.so
 DECIMATOR_RTL := $(ROOT)/rtl/laisense_decimator_cosim.sv $(ROOT)/rtl/laisense_decimator.sv
 VENV          := $(ROOT)/build/venv
+CORE_MAG      := $(ROOT)/build/layout/laisense_core.mag
+MAGICRC        = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE    ?= /opt/eda/bin/python
 PYTHON        ?= python3
 CONFIG        := signoff/laisense.toml
+CORE_CONFIG   := signoff/laisense_core.toml
 IIN           ?= 50u
+JOBS          ?= 4
 
-.PHONY: all typ corners test pytest signoff clean layout pex model rtl sta envelope
+.PHONY: all typ corners crossings records test pytest signoff clean layout pex model rtl sta envelope
 
-all: $(DECIMATOR_LIB)
+all: $(DECIMATOR_LIB) $(CORE_MAG)
 
 # Build the decimator for d_cosim
 # vlnggen names its output after a .v argument. With only .sv sources it
@@ -24,18 +29,44 @@ $(DECIMATOR_LIB): $(DECIMATOR_RTL)
 	test -f $(DECIMATOR_DIR)/.so
 	mv $(DECIMATOR_DIR)/.so $@
 
+# Draw the core from its script
+$(CORE_MAG): layout/core.tcl
+	test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p $(ROOT)/build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -f $@
+
+# Draw the core, check DRC and LVS, and plot it
+layout: $(CORE_MAG)
+	signoff run $(CORE_CONFIG) --only drc,lvs
+	$(PYTHON_EXE) layout/plot.py
+
+# Extract the core and run its benches on the extraction at every corner
+pex: all
+	signoff extract $(CORE_CONFIG) laisense_core
+	signoff run $(CORE_CONFIG) --only pex,spec
+	signoff sim $(CONFIG) sense noise stab_rgc --corner tt,ss_cold,ff_hot
+
 # Run the channel at 27 C and 1.8 V for one current
-typ: $(DECIMATOR_LIB)
+# The current and the kit are checked before anything is built.
+typ:
+	$(PYTHON) tools/run_typ.py --iin='$(IIN)' --check
+	$(MAKE) --no-print-directory $(DECIMATOR_LIB)
 	$(PYTHON) tools/run_typ.py --iin='$(IIN)'
 
 # Run every bench at the three corners, with the mismatch samples
-corners: $(DECIMATOR_LIB)
-	for bench in channel sense noise powerdown stab_int stab_rgc; do \
-	  for corner in tt ss_cold ff_hot; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
-	signoff sim $(CONFIG) mismatch --corner tt --samples 30
+# Every run goes ahead after a failure, doc/corners.md records them all, and the target
+# fails at the end if any run did.
+corners: all
+	$(PYTHON) tools/sweep.py corners -j $(JOBS)
+
+# Run each block's short bench at the crossings of the ranges
+crossings: all
+	$(PYTHON) tools/sweep.py crossings -j $(JOBS)
+
+# Record the overload steps and the wake-up after a long power-down
+records: all
+	$(PYTHON) tools/sweep.py records -j $(JOBS)
 
 # Test the measurement code, then sign off
 test: pytest signoff
@@ -47,13 +78,14 @@ $(VENV)/bin/pytest:
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -v tests
 
-signoff: $(DECIMATOR_LIB)
+signoff: all
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # Parts not built yet
-layout pex model rtl sta envelope:
+model rtl sta envelope:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

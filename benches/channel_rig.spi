@@ -64,7 +64,7 @@ XREP15 rep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XREP16 rep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 VREP rep 0 pwl(0 0 {tstop} 1)
 
-.options xtrtol=7 klu
+.options xtrtol=3 klu
 .tran 0.5n {tstop} 0 2n
 .csparam plan_period={period}
 .csparam plan_tedge={tedge}
@@ -75,12 +75,16 @@ VREP rep 0 pwl(0 0 {tstop} 1)
 .control
 set num_threads=1
 save v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint) v(xdut.sum)
-+ i(vmeter) i(vdd) i(vrep) v(ibias)
++ i(vmeter) i(vdd) i(vrep) v(ibias) v(xdut.q) v(xdut.xclk.ckr)
 run
-linearize v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint) v(xdut.sum)
-+ i(vmeter) i(vdd) i(vrep) v(ibias)
 set wr_singlescale
 set wr_vecnames
+
+* Write the comparator's timing at the simulator's own time points, which resolve the
+* edges far better than the 0.5 ns grid below.
+wrdata channel_timing.txt v(xdut.q) v(xdut.xclk.ckr) v(xdut.sum) v(bit)
+linearize v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint) v(xdut.sum)
++ i(vmeter) i(vdd) i(vrep) v(ibias)
 wrdata channel.txt v(bit) v(word2) v(word1) v(word0) v(ready) v(pd) v(sense) v(xdut.vint)
 + v(xdut.sum) i(vmeter) i(vdd) i(vrep) v(ibias)
 print plan_period plan_tedge plan_release_cold plan_release_warm plan_vdd > plan.txt

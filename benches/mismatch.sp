@@ -55,11 +55,27 @@ XCORE vdd 0 sensedev sensedev sum vref vsref pref pgate ibp sws swd pdab pdsb fl
 + dac1 dac0 laisense_core
 XIBO ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* Cint, seen from SUM with VINT held and the OTA off
-XINT vdd 0 cintsum cintinm cintvint vref vlh vll vdd vdd 0 0 vdd laisense_integrator
-VCINM cintinm 0 0.85
-VCVINT cintvint 0 0.9
-VCSUM cintsum 0 pwl(0 0.8 {4*period} 0.8 {68*period} 0.9)
+* Cint replica
+* The same 16 MIM units as Cint, ramped by 0.1 V, so the mean current gives Cint at this
+* corner. The integrator's own Cint cannot be reached with its OTA off, because the reset
+* switch that holds the output stage off also shorts Cint.
+XREP1 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP2 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP3 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP4 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP5 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP6 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP7 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP8 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP9 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP10 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP11 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP12 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP13 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP14 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP15 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XREP16 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+VCREP crep 0 pwl(0 0.8 {4*period} 0.8 {68*period} 0.9)
 
 .options klu
 .csparam plan_period={period}
@@ -99,7 +115,7 @@ alterparam toggle=1
 reset
 tran 0.1n $&tran_stop 0 0.5n
 meas tran charge integ i(vam) from=$&charge_from to=$&charge_to
-meas tran cint_current avg i(vcvint) from=$&cint_from to=$&cint_to
+meas tran cint_current avg i(vcrep) from=$&cint_from to=$&cint_to
 let charge_held = charge
 let cint_current_held = cint_current
 set pulse_run = $curplot
@@ -118,7 +134,7 @@ let idac = current_a - current_b
 let gain = (current_d - current_a) / 100e-6
 let expected = 64 * plan_period * current_a - 32 * plan_period * idac
 let pulse_charge = -({$pulse_run}.charge_held - expected) / 32
-let cint = {$pulse_run}.cint_current_held / cint_slope
+let cint = -{$pulse_run}.cint_current_held / cint_slope
 print gain leakage ifloor idac pulse_charge cint plan_period > blocks.txt
 let idac_ua = idac * 1e6
 let ifloor_ua = ifloor * 1e6

@@ -25,19 +25,29 @@ xtie_code_b 0 0 vdd vdd idac1 ifloor0 sky130_fd_sc_hd__conb_1
 xtie_code_c 0 0 vdd vdd tie_spare idac0 sky130_fd_sc_hd__conb_1
 
 * blocks
+* The bias, integrator and comparator files are named here for the drawn core's own
+* configuration, where they are not cells. Where they are, their copies are dropped.
+.include ../spice/laisense_bias.spice
+.include ../spice/laisense_integrator.spice
+.include ../spice/laisense_comparator.spice
 xbias vdd 0 ibias vref vsref vlh vll pref pgate ibp ibo pda pdab wake wakeb laisense_bias
 xcore vdd 0 sense sense sum vref vsref pref pgate ibp sws swd pdab pdsb ifloor2 ifloor1 ifloor0 idac1 idac0 laisense_core
 
-* integrator stand-ins: IBO diode and a DC servo that holds SUM at VREF
-xibo_load ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-gservo sum 0 sum vref 1
-cservo sum 0 100p
+xint vdd 0 sum sum vint vref vlh vll ibo pda pdab pds pdsb laisense_integrator
+xcmp vdd 0 vint vref ckc pds q qb laisense_comparator
+xtie_ckc 0 0 vdd vdd tie_spare2 ckc sky130_fd_sc_hd__conb_1
+
+* DC servo, a measuring aid
+* The inductor across Cint closes the integrator loop at DC only, so the OTA holds SUM at
+* its working level and carries the net current. It leaves the integrator untouched above
+* 1 kHz, where SUM sees the OTA and Cint as in the channel.
+lservo vint sum 1g
 
 .control
 set num_threads=1
 
 * sweep the sensed current
-dc iin 0 100u 1u
+dc iin 0 100u 2u
 
 * measure, each result starts from a value that marks a failed meas
 let sense_max = -1

@@ -146,8 +146,27 @@ XCLAMP_FSINK CLAMP_SUM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=
 + $ 2 uA
 XCLAMP_FREF VDD VREF CLAMP_TAP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + $ matched to CLAMP_FOLLOW
-XCLAMP_OFFSET CLAMP_TAP CLAMP_REF VSS sky130_fd_pr__res_high_po w=0.35 l=75
-+ $ 70 kOhm, 140 mV at 2 uA
+* The offset resistor is written as its ten drawn segments, whose ends add about 1 kOhm each.
+XCLAMP_OFFSET1 CLAMP_TAP OFFSET1 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ 76 kOhm in all at tt, 150 mV at 2 uA
+XCLAMP_OFFSET2 OFFSET1 OFFSET2 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET3 OFFSET2 OFFSET3 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET4 OFFSET3 OFFSET4 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET5 OFFSET4 OFFSET5 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET6 OFFSET5 OFFSET6 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET7 OFFSET6 OFFSET7 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET8 OFFSET7 OFFSET8 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET9 OFFSET8 OFFSET9 VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
+XCLAMP_OFFSET10 OFFSET9 CLAMP_REF VSS sky130_fd_pr__res_high_po w=0.35 l=6.63
++ $ same as XCLAMP_OFFSET1
 XCLAMP_RSINK CLAMP_REF NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ 2 uA
 XCLAMP_TAIL CLAMP_TAIL IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -3,19 +3,19 @@
 .subckt laisense_comparator VDD VSS INP INN CKC PDS Q QB
 
 * StrongARM core
-XM0 TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-+ $ clocked tail, wide for a fast decision
-XM1 XM INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-+ $ low-Vt pair for VINT down at 0.5 V at ss_cold; offset is absorbed by the loop
-XM2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM0 TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
++ $ clocked tail, twice the pair's width for a fast decision
+XM1 XM INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
++ $ low-Vt pair for VINT down at 0.5 V at ss_cold, short so the latch current is not starved; offset is absorbed by the loop
+XM2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 + $ matched to XM1
-XM3 OUTM OUTP XM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-+ $ cross-coupled NMOS, minimum size for speed
-XM4 OUTP OUTM XP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM3 OUTM OUTP XM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
++ $ cross-coupled NMOS, low Vt: with regular devices Vtn + |Vtp| nearly fills 1.62 V at ss_cold and the latch regenerates slowly
+XM4 OUTP OUTM XP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 + $ matched to XM3
-XM5 OUTM OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-+ $ cross-coupled PMOS, minimum size for speed
-XM6 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM5 OUTM OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
++ $ cross-coupled PMOS, low Vt for the same reason, shortest lvt length
+XM6 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 + $ matched to XM5
 
 * precharge while CKC is low

@@ -17,8 +17,24 @@ XIN_REF MIRROR_REF VSREF TAIL_REF VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.3
 + $ lvt leaves 0.2 V across the tails at ss_cold with the inputs at 0.6 V
 XIN_SENSE MIRROR_SENSE SENSEK TAIL_SENSE VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + $ matched to IN_REF
-XDEGEN TAIL_REF TAIL_SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=64
-+ $ 60 kOhm at 325 Ohm/sq
+* The degeneration resistor is drawn as eight segments, and each segment's ends add
+* about 1 kOhm, so it is written here as drawn.
+XDEGEN1 TAIL_REF DEGEN1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ 65 kOhm in all at tt, 8.1 kOhm a segment
+XDEGEN2 DEGEN1 DEGEN2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ same as XDEGEN1
+XDEGEN3 DEGEN2 DEGEN3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ same as XDEGEN1
+XDEGEN4 DEGEN3 DEGEN4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ same as XDEGEN1
+XDEGEN5 DEGEN4 DEGEN5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ same as XDEGEN1
+XDEGEN6 DEGEN5 DEGEN6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ same as XDEGEN1
+XDEGEN7 DEGEN6 DEGEN7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ same as XDEGEN1
+XDEGEN8 DEGEN7 TAIL_SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=7.16
++ $ same as XDEGEN1
 
 * mirror into the gate node
 XMIRROR_REF MIRROR_REF MIRROR_REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,14 +57,21 @@ XCOMP VSS GATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 + $ 0.7 pF, puts the crossover near 3 MHz with 69 deg at Iin = 0
 
 * keep the loop alive at zero input
+* The sink and the twin each copy KEEP_DIODE, the twin through its own regular-Vt diode,
+* so the setting device drops out of their difference. Regular-Vt devices cannot take
+* their gate from the lvt IBP line over the corners, hence the extra diode.
 XKEEP_FEED KEEP_BIAS IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-+ $ 4 uA, same device as KEEP_TWIN
-XKEEP_TWIN SUM IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-+ $ returns the keep-alive current to SUM
-XKEEP_DIODE KEEP_BIAS KEEP_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ $ wide, so its Vgs sits near the 0.6 V of SENSE and the sink copies it
-XKEEP_SINK SENSE KEEP_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ $ matched to KEEP_DIODE, 4 uA puts the second pole near 10 MHz
++ $ sets about 4.5 uA, its error is common to the sink and the twin
+XKEEP_DIODE KEEP_BIAS KEEP_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ $ Vgs near the 0.6 V of SENSE, long for output resistance
+XKEEP_SINK SENSE KEEP_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ $ matched to KEEP_DIODE, puts the second pole near 10 MHz
+XKEEP_PULL KEEP_GATE KEEP_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ $ matched to KEEP_SINK, 48 um2 for the pair's offset
+XKEEP_REF KEEP_GATE KEEP_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ regular-Vt diode for the twin, 50 um2, W/L = 8 keeps KEEP_GATE at 0.37 V at ss_cold
+XKEEP_TWIN SUM KEEP_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to KEEP_REF, returns the sink current to SUM
 
 * power down
 XOFF_BIAS IBP PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,5 +86,7 @@ XOFF_SENSE MIRROR_SENSE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 + $ minimum
 XOFF_KEEP KEEP_BIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ minimum
+XOFF_TWIN KEEP_GATE PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ minimum, holds the twin off
 
 .ends laisense_input

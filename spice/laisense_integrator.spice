@@ -3,39 +3,50 @@
 .subckt laisense_integrator VDD VSS SUM INM VINT VREF VLH VLL IBO PDA PDAB PDS PDSB
 
 * bias from IBO
-XPREF IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6          $ reference diode, keeps IBO above 0.5 V at ss_cold, small gate for a fast wake-up
+XPREF IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6          $ reference diode, keeps IBO above 0.4 V at ss_cold, small gate for a fast wake-up
 XPB1 TAILG IBO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 5 uA into the tail diode
-XNTB TAILG TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=1.72 l=0.5 ad=0.499 as=0.499 pd=4.02 ps=4.02  $ tail diode, 1/25 of the tail
+XNTB TAILG TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=1.72 l=0.5 ad=0.499 as=0.499 pd=4.02 ps=4.02  $ tail diode
 XPB2 VBN IBO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 5 uA into the NMOS cascode bias
 XNCB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ weak diode puts VBN a Vdsat above the cascode gate need
 XNB3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ copy of XNCB, 5 uA out of the PMOS cascode bias
-XPCR VBQ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ runs in triode, its drop sets the folding sources' Vds
-XPCB VBP VBP VBQ VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ cascode replica at its current density
+XPCR VBQ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ runs in triode, its drop leaves the folding sources 65 mV above Vdsat at ss_cold
+XPCB VBP VBP VBQ VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ cascode replica
 
-* input pair, split for current recycling
-XN1A X VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6    $ low Vt keeps the tail in saturation at VREF 0.77 V, moderate inversion for gm
-XN1B DP1 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6  $ same as XN1A
-XN2A Y INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6     $ same as XN1A
-XN2B DP2 INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6   $ same as XN1A
-XNT TAIL TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=31.5 l=0.5 ad=9.13 as=9.13 pd=63.6 ps=63.6    $ 120 uA tail, Vdsat near 0.1 V so VREF can drop to 0.73 V at ss_cold, short so TAILG charges fast at wake-up
+* first stage, recycling folded cascode
+* INM drives the A and B halves that fold into GO's source side, so GO rises with SUM and the
+* inverting output stage closes the loop.
+XN1A X INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.5 ad=4.87 as=4.87 pd=34.4 ps=34.4    $ low Vt keeps the tail in saturation at VREF 0.77 V
+XN1B DP1 INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.5 ad=4.87 as=4.87 pd=34.4 ps=34.4  $ same as XN1A
+XN2A Y VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.5 ad=4.87 as=4.87 pd=34.4 ps=34.4   $ same as XN1A
+XN2B DP2 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.5 ad=4.87 as=4.87 pd=34.4 ps=34.4 $ same as XN1A
+XNT TAIL TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=19.3 l=0.5 ad=5.59 as=5.59 pd=39.9 ps=39.9     $ about 75 uA tail, sets gm1 and with Cc the loop crossover
+XP3B DPX1 DP1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.25 ad=1.62 as=1.62 pd=12 ps=12          $ short L keeps the mirror pole high
+XPC3 DP1 VBP DPX1 VDD sky130_fd_pr__pfet_01v8 w=6.16 l=0.25 ad=1.79 as=1.79 pd=13.1 ps=13.1     $ holds XP3B at the drain voltage of XP3A
+XP3A Y DP1 VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=0.25 ad=6.5 as=6.5 pd=45.6 ps=45.6          $ 4x XP3B
+XP4B DPX2 DP2 VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.25 ad=1.62 as=1.62 pd=12 ps=12          $ same as XP3B
+XPC4 DP2 VBP DPX2 VDD sky130_fd_pr__pfet_01v8 w=6.16 l=0.25 ad=1.79 as=1.79 pd=13.1 ps=13.1     $ same as XPC3
+XP4A X DP2 VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=0.25 ad=6.5 as=6.5 pd=45.6 ps=45.6          $ same as XP3A
+XPC1 NL VBP X VDD sky130_fd_pr__pfet_01v8 w=18.8 l=0.25 ad=5.45 as=5.45 pd=38.4 ps=38.4         $ folded cascode
+XPC2 GO VBP Y VDD sky130_fd_pr__pfet_01v8 w=18.8 l=0.25 ad=5.45 as=5.45 pd=38.4 ps=38.4         $ same as XPC1
+XNC1 NL VBN NM1 VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.25 ad=2.72 as=2.72 pd=19.6 ps=19.6       $ low-voltage cascode mirror
+XNC2 GO VBN NM2 VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.25 ad=2.72 as=2.72 pd=19.6 ps=19.6       $ same as XNC1
+XNM1 NM1 NL VSS VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.6 ps=19.6        $ 40 uA, 55 mV above Vdsat at tt
+XNM2 NM2 NL VSS VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.6 ps=19.6        $ same as XNM1
 
-* recycling mirrors, ratio 1:4
-XP3B DPX1 DP1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ short L keeps the mirror pole high
-XPC3 DP1 VBP DPX1 VDD sky130_fd_pr__pfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.6 ps=26.6  $ holds XP3B at the drain voltage of XP3A, else the short-L ratio falls to 3
-XP3A Y DP1 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.25 ad=13.9 as=13.9 pd=96.6 ps=96.6     $ 4x XP3B, about 110 uA folding source
-XP4B DPX2 DP2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ same as XP3B
-XPC4 DP2 VBP DPX2 VDD sky130_fd_pr__pfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.6 ps=26.6  $ same as XPC3
-XP4A X DP2 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.25 ad=13.9 as=13.9 pd=96.6 ps=96.6     $ same as XP3A
-
-* folded cascodes and output mirror
-XPC1 NL VBP X VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.6 ps=80.6    $ wide for a small Vdsat under VINT 1.3 V at ss_cold
-XPC2 VINT VBP Y VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ same as XPC1
-XNC1 NL VBN NM1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.6 ps=40.6    $ output cascode
-XNC2 VINT VBN NM2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ same as XNC1
-XNM1 NM1 NL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6     $ low-voltage cascode mirror, about 80 uA
-XNM2 NM2 NL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6     $ same as XNM1
+* output stage
+* A single folded-cascode stage had to carry the ramp current of Cint and a 2.5 pF load
+* through its own transconductance, so SUM stepped by that current over gm at each IDAC
+* edge. Here the first stage only feeds Cc, and SUM moves by the ramp current times
+* Cc/(Cint gm1), which is a few mV.
+XOUT VINT GO VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.9 pd=68.6 ps=103     $ 240 uA at rest, short and wide for gm2 and the second pole
+XOSRC VINT IBO VDD VDD sky130_fd_pr__pfet_01v8 w=208 l=0.5 nf=8 ad=30.2 as=35.2 pd=221 ps=258   $ 26x XPREF, covers the 105 uA ramp into Cint and the input stage's transient
+XRZ GO GZ VSS sky130_fd_pr__res_high_po w=0.69 l=1                                              $ 1 kOhm moves the Miller zero into the left half plane
+XCC1 GZ VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                           $ Cc, 1 pF in two Cint units
+XCC2 GZ VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * power-down switches
+* PDS holds GO low through power-down and the four wake-up cycles, so the output stage
+* stays off while the core pulls SUM and VINT up.
 XPD1 IBO PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
 XPD2 DP1 PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
 XPD3 DP2 PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
@@ -43,35 +54,32 @@ XPD4 VBP PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XND1 TAILG PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 XND2 VBN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum
 XND3 NL PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum
+XND5 GO PDS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum
 
 * swing limit
-* Past VLH (below VLL) a pair steers its 7 uA into LDH (LDL). Above a 2 uA dead zone that current
-* is mirrored 32 times into the recycling diode on the outward side, which starves its folding
-* source: the OTA stops driving VINT outward and keeps its full drive back. Inside the normal range
-* nothing reaches the OTA, SUM or VINT. A clamp from VINT to a rail would have to absorb the OTA's
-* 250 uA within 0.1 V of the normal range, which no device does without leaking inside it.
-* Keep capacitance from VINT to VREF small: VREF is a high-impedance string, and a few tens of fF
-* close a positive loop through the non-inverting input.
-XLH1 LDH VINT LHT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6          $ wide for weak inversion, so the pair is steered fully off within the normal range
-XLH2 VDD VLH LHT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6           $ same as XLH1
-XLHT LHT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98       $ 1.4x XNCB, 7 uA
-XLDH LDH LDH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ low Vt leaves XLH1 room to conduct with VINT near VDD
-XLTH LDH IBO VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA dead zone, takes the pair's tail of current inside the normal range
-XLMH DP1 LDH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122  $ 32x, 160 uA covers the whole tail, which XN1B takes once X collapses
-XLL1 LN VINT LLT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ low Vt keeps XPB5 out of triode with its gate at 0.4 V at ss_cold, wide for weak inversion
-XLL2 VSS VLL LLT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ same as XLL1
-XPB5 LLT IBO VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.8 ps=11.8         $ 7 uA
-XLTL LN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42         $ 2 uA dead zone, as XLTH
-XLN LN LN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ turns the low limit current around, wide for a low LN under XLL1, long against leakage that XLML multiplies
-XLN2 LDL LN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ 1:1
-XLDL LDL LDL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ low limit current in
-XLML DP2 LDL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122  $ 32x, 160 uA covers the whole tail, which XN2B takes once Y collapses
-XPD5 LDH PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ minimum
-XPD6 LDL PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ minimum
-XND4 LN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ minimum
+* Past VLH (below VLL) a pair steers its 20 uA (25 uA) into LDH (LN). Above a 3 uA dead zone that
+* current is mirrored into GO, up (down) to pull VINT back, and it only ever acts against
+* the outward drive. Below the range SUM drifts far above VREF and the first stage can
+* push about 160 uA into GO, so the low mirror reaches 260 uA. Above the range the SUM
+* clamp bounds the drive, and the high mirror reaches 150 uA.
+* The pair gates on VINT stay small: VLH and VLL are taps of the VREF divider.
+XLH1 LDH VINT LHT VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6              $ wide for a sharp split
+XLH2 VDD VLH LHT VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6               $ same as XLH1
+XLHT LHT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4x XNCB, 20 uA
+XLDH LDH LDH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ low Vt leaves XLH1 room to conduct with VINT near VDD
+XLTH LDH IBO VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38           $ 3 uA dead zone, takes the pair's tail of current inside the normal range
+XLMH GO LDH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=20.6 ps=41.2      $ 9x
+XLL1 LN VINT LLT VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6           $ low Vt keeps XPB5 out of triode with its gate near 0.25 V at ss_cold
+XLL2 VSS VLL LLT VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6           $ same as XLL1
+XPB5 LLT IBO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6                 $ 25 uA
+XLTL LN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ 3 uA dead zone, as XLTH
+XLN LN LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ low Vt keeps LN low, so XLL1 stays saturated with VINT near VSS
+XLML GO LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.4 pd=51.5 ps=77.2       $ 12x
+XPD5 LDH PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum
+XND4 LN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ minimum
 
 * reset switch
-XRN VINT PDS SUM VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6     $ carries the OTA current while the core pulls SUM up, 100 Ohm class to keep Cint near zero at release
+XRN VINT PDS SUM VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6     $ 100 Ohm class to keep Cint near zero at release
 XRP VINT PDSB SUM VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ same, and the only half that conducts near VDD
 
 * Cint, 16 units of W = L = 15.7 um, 8.04 pF (9.07 pF cap high, 7.07 pF cap low)
@@ -93,32 +101,37 @@ XCI14 SUM VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI15 SUM VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI16 SUM VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* output load for phase margin, 2.5 pF in units as Cint
-XCO1 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCO2 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCO3 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCO4 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCO5 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* SUM load, 3 pF in Cint units
+* The IDAC edge reaches SUM faster than the loop answers. Without this load SUM peaked
+* 45 to 55 mV within a nanosecond of each edge, and a load on VINT did less, because
+* the output stage then had to answer through Cc.
+XCS1 SUM VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCS2 SUM VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCS3 SUM VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCS4 SUM VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCS5 SUM VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCS6 SUM VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * estimated wire loads
 CWVINT VINT VSS 80f $ Cint bottom plate to substrate and routing
 CWSUM SUM VSS 15f $ Cint top plate routing
 CWINM INM VSS 5f
-CWX X VSS 5f
-CWY Y VSS 5f
-CWDP1 DP1 VSS 3f
-CWDP2 DP2 VSS 3f
-CWDPX1 DPX1 VSS 2f
-CWDPX2 DPX2 VSS 2f
-CWNL NL VSS 5f
-CWTAIL TAIL VSS 5f
+CWX X VSS 3f
+CWY Y VSS 3f
+CWDP1 DP1 VSS 2f
+CWDP2 DP2 VSS 2f
+CWDPX1 DPX1 VSS 1f
+CWDPX2 DPX2 VSS 1f
+CWNL NL VSS 3f
+CWGO GO VSS 5f
+CWGZ GZ VSS 3f
+CWTAIL TAIL VSS 3f
 CWTAILG TAILG VSS 10f
 CWVBN VBN VSS 10f
 CWVBP VBP VSS 10f
 CWVBQ VBQ VSS 2f
 CWIBO IBO VSS 10f
 CWLDH LDH VSS 3f
-CWLDL LDL VSS 3f
 CWLN LN VSS 2f
 CWLHT LHT VSS 2f
 CWLLT LLT VSS 2f

@@ -85,6 +85,12 @@ def test_wake_late_outlier_moves_the_answer():
     assert measure.wake_time(words, ENDS, 0.0, 3.6, 3.6) == pytest.approx(ENDS[7])
 
 
+def test_wake_word_exactly_one_lsb_off_is_settled():
+    # against a settled mean of 3.0 a word of 2 is exactly 1 LSB off and counts, a 1 does not
+    words = [0, 1, 2, 4, 3, 2, 3, 4, 3, 3, 4, 2, 3, 3]
+    assert measure.wake_time(words, ENDS, 0.0, 3.0, 3.0) == pytest.approx(ENDS[2])
+
+
 def test_wake_pinned_sequence_fails():
     with pytest.raises(measure.MeasureError, match="not converting"):
         measure.wake_time([7] * 14, ENDS, 0.0, 7.0, 3.6)
@@ -165,3 +171,77 @@ def test_garbled_plan_fails(tmp_path):
     path.write_text("plan_period = twenty-five\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):
         measure.read_plan(str(path), ["plan_period"])
+
+
+def test_diverged_wrdata_fails(tmp_path):
+    path = tmp_path / "diverged.txt"
+    path.write_text("time v(bit)\n0.0 0.0\n1.0e-9 nan\n2.0e-9 1.8\n")
+    with pytest.raises(measure.MeasureError, match="NaN"):
+        measure.read_wrdata(str(path), ["time", "v(bit)"])
+    path.write_text("time v(bit)\n0.0 0.0\n1.0e-9 inf\n2.0e-9 1.8\n")
+    with pytest.raises(measure.MeasureError, match="infinite"):
+        measure.read_wrdata(str(path), ["time", "v(bit)"])
+
+
+# loop timing
+
+def edge_wave(edges, high_from, low_from=None):
+    """A 0 to 1.8 V wave with 10 ps edges: high from each instant of high_from, low from low_from."""
+    times, values = [0.0], [0.0]
+    changes = sorted([(t, 1.8) for t in high_from] + [(t, 0.0) for t in (low_from or [])])
+    for instant, level in changes:
+        times += [instant, instant + 10e-12]
+        values += [values[-1], level]
+    times.append(edges[-1] + 100e-9)
+    values.append(values[-1])
+    return times, values
+
+
+def test_crossing_directions():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 0.0, 1.0]
+    assert measure.crossing(times, values, 0.5, 0.0, 3.0) == pytest.approx(0.5)
+    assert measure.crossing(times, values, 0.5, 0.0, 3.0, rising=False) == pytest.approx(1.5)
+    assert measure.crossing(times, values, 0.5, 1.0, 3.0, rising=True) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError, match="no crossing"):
+        measure.crossing(times, values, 2.0, 0.0, 3.0)
+
+
+@pytest.mark.parametrize("delays, worst", [((0.7e-9, 1.5e-9), 0.3e-9), ((1.5e-9, 0.7e-9), 0.3e-9)])
+def test_retime_margin_takes_the_least_in_both_orders(delays, worst):
+    # the latch settles at each delay after two edges, the clock rises 1.8 ns after every edge
+    edges = [100e-9, 125e-9, 150e-9]
+    q_times, q = edge_wave(edges, [edges[0] + delays[0]], [edges[1] + delays[1]])
+    clock_times, clock = edge_wave(edges, [e + 1.8e-9 for e in edges], [e + 14e-9 for e in edges])
+    # put both on one axis, as ngspice writes them
+    times = sorted(set(q_times) | set(clock_times))
+    q_on = [measure.interpolate(q_times, q, t) for t in times]
+    clock_on = [measure.interpolate(clock_times, clock, t) for t in times]
+    margin = measure.retime_margin(times, q_on, clock_on, edges, 25e-9, 0.5e-9, 1.8)
+    assert margin == pytest.approx(1.8e-9 - max(delays), abs=20e-12)
+    assert margin == pytest.approx(worst, abs=20e-12)
+
+
+def test_retime_margin_without_changes_fails():
+    edges = [100e-9, 125e-9]
+    times, clock = edge_wave(edges, [e + 1.8e-9 for e in edges], [e + 14e-9 for e in edges])
+    with pytest.raises(measure.MeasureError, match="never changed"):
+        measure.retime_margin(times, [0.0] * len(times), clock, edges, 25e-9, 0.5e-9, 1.8)
+
+
+def test_late_decisions_known_answer():
+    # BIT follows the latch except in the second cycle, where it keeps the old zero
+    ends = [125e-9, 150e-9, 175e-9]
+    times = [100e-9, 126e-9, 126.01e-9, 151e-9, 151.01e-9, 180e-9]
+    q = [0.0, 0.0, 1.8, 1.8, 1.8, 1.8]
+    bit = [0.0, 0.0, 0.0, 0.0, 1.8, 1.8]
+    assert measure.late_decisions(times, q, bit, ends, 0.5e-9, 1.8) == 1
+    assert measure.late_decisions(times, q, q, ends, 0.5e-9, 1.8) == 0
+
+
+@pytest.mark.parametrize("bumps", [(0.02, 0.05), (0.05, 0.02)])
+def test_largest_step_in_both_orders(bumps):
+    starts = [0.0, 25e-9]
+    times = [0.0, 5e-9, 10e-9, 25e-9, 30e-9, 35e-9, 50e-9]
+    values = [0.85, 0.85 + bumps[0], 0.85, 0.85, 0.85 + bumps[1], 0.85, 0.85]
+    assert measure.largest_step(times, values, starts, 25e-9) == pytest.approx(0.05)

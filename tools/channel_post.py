@@ -10,6 +10,7 @@ import laisense_measure as measure  # noqa: E402
 
 COLUMNS = ["time", "v(bit)", "v(word2)", "v(word1)", "v(word0)", "v(ready)", "v(pd)", "v(sense)",
            "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)", "v(ibias)"]
+TIMING_COLUMNS = ["time", "v(xdut.q)", "v(xdut.xclk.ckr)", "v(xdut.sum)", "v(bit)"]
 PLAN_KEYS = ["plan_period", "plan_tedge", "plan_release_cold", "plan_release_warm", "plan_vdd"]
 
 # Windows after each release: (name, first window, last window). The cold stretch runs at
@@ -19,6 +20,9 @@ COLD_SEGMENTS = [("50uA", 5, 12), ("90uA", 15, 22), ("10uA", 25, 32)]
 COLD_WAKE_WINDOWS = 12
 WARM_WAKE_WINDOWS = 6
 REPLICA_RAMP_V = 1.0
+
+# The comparator decides on the fourth edge after a release for the first time.
+FIRST_DECISION_EDGE = 4
 
 # BIT is retimed a few ns after each rising edge, so the IDAC pulse that the decimator
 # samples on edge n runs from just after edge n - 1 to just after edge n. Cint is sampled
@@ -91,6 +95,28 @@ def segment_figures(data, plan, release_edge, first, last, cint):
             "sense": sense, "ibias": ibias, "words": words}
 
 
+def stretch_cycles(release_edge, period, windows):
+    """Start times of the cycles of a stretch, from the first decision to its last window."""
+    first = release_edge + (FIRST_DECISION_EDGE - 1) * period
+    last = measure.window_end(release_edge, period, windows)
+    count = round((last - first) / period)
+    return [first + k * period for k in range(count)]
+
+
+def loop_timing(timing, plan, stretches, segment_starts):
+    """Late decisions, the retiming margin and SUM's largest step."""
+    period, vdd = plan["plan_period"], plan["plan_vdd"]
+    times = timing["time"]
+    starts = [start for release_edge, windows in stretches
+              for start in stretch_cycles(release_edge, period, windows)]
+    late = measure.late_decisions(times, timing["v(xdut.q)"], timing["v(bit)"],
+                                  [start + period for start in starts], SAMPLE_LEAD_S, vdd)
+    margin = measure.retime_margin(times, timing["v(xdut.q)"], timing["v(xdut.xclk.ckr)"], starts, period,
+                                   SAMPLE_LEAD_S, vdd)
+    step = measure.largest_step(times, timing["v(xdut.sum)"], segment_starts, period)
+    return late, margin, step
+
+
 def stretch_wake(data, plan, release, release_edge, windows, settled_mean, iin):
     """Wake-up time after one release, with the words of its 50 uA stretch."""
     period, vdd = plan["plan_period"], plan["plan_vdd"]
@@ -105,6 +131,7 @@ def main():
     try:
         plan = measure.read_plan(os.path.join(folder, "plan.txt"), PLAN_KEYS)
         data = measure.read_wrdata(os.path.join(folder, "channel.txt"), COLUMNS)
+        timing = measure.read_wrdata(os.path.join(folder, "channel_timing.txt"), TIMING_COLUMNS)
         period, tedge = plan["plan_period"], plan["plan_tedge"]
         cint = replica_cint(data)
         print(f"Cint from the replica = {cint * 1e12:.4f} pF")
@@ -134,6 +161,11 @@ def main():
         wake_cold = stretch_wake(data, plan, cold, cold_edge, COLD_WAKE_WINDOWS, mean, settled["iin"])
         wake_warm = stretch_wake(data, plan, warm, warm_edge, WARM_WAKE_WINDOWS, mean, settled["iin"])
 
+        segment_starts = [edge - period for _, first, last in COLD_SEGMENTS for window in range(first, last + 1)
+                          for edge in measure.window_sample_edges(cold_edge, period, window)]
+        late, margin, step = loop_timing(timing, plan, [(cold_edge, COLD_SEGMENTS[-1][2]),
+                                                       (warm_edge, WARM_WAKE_WINDOWS)], segment_starts)
+
         times = data["time"]
         wake_sense = [value for time, value in zip(times, data["v(sense)"]) if cold <= time <= cold + 1e-6]
         sense_min = min(wake_sense)
@@ -151,6 +183,9 @@ def main():
     print(f"sense_wake_min_v = {sense_min:.4f}")
     print(f"ibias_pin_v = {results['50uA']['ibias']:.4f}")
     print(f"cint_pf = {cint * 1e12:.4f}")
+    print(f"late_decisions = {late}")
+    print(f"retime_margin_ns = {margin * 1e9:.3f}")
+    print(f"sum_step_mv = {step * 1e3:.2f}")
     return 0
 
 

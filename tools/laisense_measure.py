@@ -1,6 +1,7 @@
 """laisense measurements"""
 
 import argparse
+import bisect
 import math
 import os
 
@@ -51,6 +52,9 @@ def read_wrdata(path, columns):
                 values = [float(field) for field in fields]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: NaN or infinite value in '{line.strip()}' "
+                                   f"(the simulation diverged)")
             for name in columns:
                 data[name].append(values[index[name]])
     times = data[columns[0]]
@@ -110,6 +114,35 @@ def average(times, values, start, stop):
     points.append((stop, interpolate(times, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def crossing(times, values, level, start, stop, rising=None):
+    """First time between two instants at which a sampled waveform crosses a level.
+
+    rising selects the direction (True, False), or either (None). A waveform that does not
+    cross in the interval raises MeasureError.
+    """
+    first = max(bisect.bisect_left(times, start), 1)
+    last = bisect.bisect_right(times, stop)
+    for index in range(first, last):
+        before, after = values[index - 1], values[index]
+        up = before < level <= after
+        down = before > level >= after
+        if (up and rising is not False) or (down and rising is not True):
+            instant = times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+            if instant >= start:
+                return instant
+    raise MeasureError(f"no crossing of {level:.3f} between {start:.4e} and {stop:.4e} s")
+
+
+def peak_to_peak(times, values, start, stop):
+    """Difference between the highest and the lowest sample between two instants."""
+    first = bisect.bisect_left(times, start)
+    last = bisect.bisect_right(times, stop)
+    window = values[first:last]
+    if len(window) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4e} and {stop:.4e} s")
+    return max(window) - min(window)
 
 
 def logic_level(voltage, vdd):
@@ -209,3 +242,46 @@ def wake_time(words, ends, release, settled_mean, expected):
     if first_good is None:
         raise MeasureError("the last word of the stretch is more than 1 LSB from the settled mean")
     return ends[first_good] - release
+
+
+def late_decisions(times, q, bit, ends, lead, vdd):
+    """Cycles in which BIT does not hold the comparator's decision of that cycle.
+
+    ends are the rising edges that end the cycles. Just before such an edge the latch Q
+    still holds the decision taken at the cycle's start, and BIT must already carry it.
+    q and bit are sampled on the same time axis.
+    """
+    if not ends:
+        raise MeasureError("no cycles to check for late decisions")
+    count = 0
+    for end in ends:
+        decided = logic_level(interpolate(times, q, end - lead), vdd)
+        retimed = logic_level(interpolate(times, bit, end - lead), vdd)
+        count += decided != retimed
+    return count
+
+
+def retime_margin(times, q, retime_clock, starts, period, lead, vdd):
+    """Least time from the comparator's latch settling to the retiming clock's edge.
+
+    Only the cycles in which the latch changes count, since an unchanged latch sets no
+    timing. A negative margin is a decision that the retiming flop missed.
+    """
+    margins = []
+    for start in starts:
+        stop = start + period - lead
+        if logic_level(interpolate(times, q, start), vdd) == logic_level(interpolate(times, q, stop), vdd):
+            continue
+        settled = crossing(times, q, vdd / 2, start, stop)
+        sampled = crossing(times, retime_clock, vdd / 2, start, stop, rising=True)
+        margins.append(sampled - settled)
+    if not margins:
+        raise MeasureError("the comparator's latch never changed, so the retiming margin is unknown")
+    return min(margins)
+
+
+def largest_step(times, values, starts, period):
+    """Largest peak-to-peak excursion of a node within one clock cycle."""
+    if not starts:
+        raise MeasureError("no cycles to measure a step in")
+    return max(peak_to_peak(times, values, start, start + period) for start in starts)

@@ -16,25 +16,33 @@ import laisense_measure as measure  # noqa: E402
 
 LEAVES = ["laisense_core", "laisense_integrator", "laisense_comparator", "laisense_bias", "laisense_clocking"]
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+PDK_NAME = "sky130A"
 IIN_MAX_A = 120e-6
 
 
 def parse_current(text):
     """A current in amperes from SPICE notation such as 40u or 4.5e-5."""
-    match = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munp]?)[aA]?\s*", text)
+    match = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munpMUNP]?)[aA]?\s*", text)
     if not match:
         raise ValueError(f"IIN={text!r} is not a current (write it as 40u or 40e-6)")
-    value = float(match.group(1)) * SUFFIXES[match.group(2)]
+    value = float(match.group(1)) * SUFFIXES[match.group(2).lower()]
     if not 0.0 <= value <= IIN_MAX_A:
         raise ValueError(f"IIN={text} lies outside 0 to 120 uA")
     return value
 
 
-def compose(iin, folder):
-    """Write the run deck: typical models, kit cells, the leaves and the typ bench."""
+def kit_root():
+    """The folder that holds the kit, from PDK_ROOT."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise RuntimeError("PDK_ROOT is not set")
+        raise ValueError("PDK_ROOT is not set (point it at the folder that holds sky130A, for example /opt/pdk)")
+    if not os.path.isdir(os.path.join(pdk, PDK_NAME)):
+        raise ValueError(f"PDK_ROOT={pdk} holds no {PDK_NAME}")
+    return pdk
+
+
+def compose(iin, folder, pdk):
+    """Write the run deck: typical models, kit cells, the leaves and the typ bench."""
     with open(os.path.join(ROOT, "benches", "typ.sp")) as handle:
         body = handle.read().split("\n", 1)[1]
     body = re.sub(r"^\.param iin=.*$", f".param iin={iin:.6e}", body, count=1, flags=re.MULTILINE)
@@ -67,16 +75,21 @@ def compose(iin, folder):
 def main():
     parser = argparse.ArgumentParser(description="Run the laisense channel at 27 C and 1.8 V")
     parser.add_argument("--iin", required=True, help="current out of SENSE, for example 40u")
+    parser.add_argument("--check", action="store_true", help="check the current and the kit, and run nothing")
     arguments = parser.parse_args()
     try:
         iin = parse_current(arguments.iin)
+        pdk = kit_root()
     except ValueError as problem:
         print(f"make typ: {problem}")
         return 2
+    if arguments.check:
+        print(f"make typ: Iin = {iin * 1e6:.2f} uA, kit in {pdk}")
+        return 0
 
     folder = os.path.join(ROOT, "build", "typ")
     os.makedirs(folder, exist_ok=True)
-    deck = compose(iin, folder)
+    deck = compose(iin, folder, pdk)
     print(f"running the channel at tt with Iin = {iin * 1e6:.2f} uA in {folder}")
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:

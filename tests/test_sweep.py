@@ -1,0 +1,63 @@
+"""Tests of the sweep's reading of signoff sim output"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+
+import sweep  # noqa: E402
+
+NOISE_OUTPUT = """noise tt temp=27: in_rms_na=31.291, filter_resistor_na=15.878
+noise tt temp=85: in_rms_na=31.517, filter_resistor_na=15.73
+row noise, met on the schematic: 31.5167 nA (at most 40) at tt temp=85; 2 values from 31.291 to 31.517
+row noise_stretch, missed on the schematic: 31.5167 nA (at most 25) at tt temp=85; 2 values, 2 outside
+Not a sign-off. Schematic of laisense_bias; runs in build/corners/noise_tt/spec
+"""
+
+
+def finished(output, code=0, bench="noise"):
+    run = sweep.Run(sweep.CONFIG, bench, "tt")
+    run.code, run.output = code, output
+    sweep.parse_output(run)
+    return run
+
+
+def test_figures_by_condition():
+    run = finished(NOISE_OUTPUT)
+    assert run.figures["in_rms_na"] == {"tt temp=27": "31.291", "tt temp=85": "31.517"}
+    assert run.figures["filter_resistor_na"]["tt temp=85"] == "15.73"
+    assert len(run.rows) == 2
+
+
+def test_missed_stretch_row_is_no_failure():
+    assert sweep.failures_of(finished(NOISE_OUTPUT), {"noise_stretch"}) == []
+
+
+def test_missed_binding_row_is_a_failure():
+    problems = sweep.failures_of(finished(NOISE_OUTPUT.replace("row noise, met", "row noise, missed")),
+                                 {"noise_stretch"})
+    assert len(problems) == 1
+    assert problems[0].startswith("row noise, missed")
+
+
+def test_unmeasured_row_is_a_failure():
+    output = "channel tt: cint_pf=8.0\nrow wakeup, not measured: 1 of 1 runs gave no value\n"
+    assert sweep.failures_of(finished(output, bench="channel"), set()) == ["row wakeup, not measured: "
+                                                                           "1 of 1 runs gave no value"]
+
+
+def test_failed_command_and_silence_are_failures():
+    problems = sweep.failures_of(finished("", code=1), set())
+    assert "signoff sim exited with 1" in problems
+    assert "no figures printed" in problems
+
+
+def test_other_bench_lines_are_not_taken():
+    run = finished("sense tt: deviation_mv=3.2\n" + NOISE_OUTPUT)
+    assert "deviation_mv" not in run.figures
+
+
+def test_table_has_a_column_per_condition():
+    lines = sweep.table([finished(NOISE_OUTPUT)])
+    assert lines[0] == "| Figure | tt temp=27 | tt temp=85 |"
+    assert "| in_rms_na | 31.291 | 31.517 |" in lines

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""laisense overload and long power-down figures"""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import channel_post  # noqa: E402
+import laisense_measure as measure  # noqa: E402
+
+# Windows of the overload bench: Iin 0 to window 8, 50 uA to 20, 120 uA to 28, 50 uA to 40.
+# Each recovery is judged against the last 8 words of its 50 uA stretch.
+OVERLOAD_STEPS = [("low", 8, 20), ("high", 28, 40)]
+OVERLOAD_HOLDS = [("low", 5, 8), ("high", 25, 28)]
+SETTLED_WINDOWS = 8
+RECOVERY_CURRENT_A = 50e-6
+
+# Windows of the long power-down bench after each release, both at 50 uA
+BURST_WINDOWS = 12
+
+
+def words_between(data, plan, release_edge, first, last):
+    period = plan["plan_period"]
+    ends = [measure.window_end(release_edge, period, window) for window in range(first, last + 1)]
+    words, _ = channel_post.words_of(data, plan["plan_vdd"], [end + period / 2 for end in ends])
+    return words, ends
+
+
+def recovery(data, plan, release_edge, step_window, last_window):
+    """Time from a current step to the first window after which every word stays within 1 LSB."""
+    period = plan["plan_period"]
+    step = measure.window_end(release_edge, period, step_window) + 0.75 * period
+    words, ends = words_between(data, plan, release_edge, step_window + 1, last_window)
+    settled = words[-SETTLED_WINDOWS:]
+    print(f"words after the step at {step * 1e9:.0f} ns: {' '.join(str(word) for word in words)}")
+    return measure.wake_time(words, ends, step, sum(settled) / len(settled),
+                             measure.ideal_word(RECOVERY_CURRENT_A)), step
+
+
+def overload(folder):
+    plan = measure.read_plan(os.path.join(folder, "plan.txt"), channel_post.PLAN_KEYS)
+    data = measure.read_wrdata(os.path.join(folder, "channel.txt"), channel_post.COLUMNS)
+    period, times = plan["plan_period"], data["time"]
+    release_edge = measure.first_edge_after(plan["plan_tedge"], period, plan["plan_release_cold"])
+
+    figures = {}
+    steps = {}
+    for name, step_window, last_window in OVERLOAD_STEPS:
+        time, steps[name] = recovery(data, plan, release_edge, step_window, last_window)
+        figures[f"recovery_from_{name}_ns"] = time * 1e9
+    for name, first, last in OVERLOAD_HOLDS:
+        start = measure.window_end(release_edge, period, first - 1)
+        stop = measure.window_end(release_edge, period, last)
+        figures[f"vint_ripple_{name}_mv"] = measure.peak_to_peak(times, data["v(xdut.vint)"], start, stop) * 1e3
+        figures[f"sum_ripple_{name}_mv"] = measure.peak_to_peak(times, data["v(xdut.sum)"], start, stop) * 1e3
+        figures[f"vint_at_{name}_limit_v"] = measure.average(times, data["v(xdut.vint)"], start, stop)
+
+    # SENSE over each overload and its recovery
+    bounds = {"low": (plan["plan_release_cold"], steps["high"] - 4 * period),
+              "high": (steps["high"] - 4 * period, times[-1])}
+    for name, (start, stop) in bounds.items():
+        figures[f"sense_min_{name}_v"] = min(value for time, value in zip(times, data["v(sense)"])
+                                             if start <= time <= stop)
+    return figures
+
+
+def long_powerdown(folder):
+    plan = measure.read_plan(os.path.join(folder, "plan.txt"), channel_post.PLAN_KEYS)
+    data = measure.read_wrdata(os.path.join(folder, "channel.txt"), channel_post.COLUMNS)
+    period, times = plan["plan_period"], data["time"]
+    figures = {}
+    for name, release in (("burst", plan["plan_release_cold"]), ("after_long_pd", plan["plan_release_warm"])):
+        release_edge = measure.first_edge_after(plan["plan_tedge"], period, release)
+        words, ends = words_between(data, plan, release_edge, 1, BURST_WINDOWS)
+        settled = words[-SETTLED_WINDOWS:]
+        print(f"words after the release at {release * 1e9:.0f} ns: {' '.join(str(word) for word in words)}")
+        wake = measure.wake_time(words, ends, release, sum(settled) / len(settled),
+                                 measure.ideal_word(RECOVERY_CURRENT_A))
+        figures[f"wake_{name}_ns"] = wake * 1e9
+        figures[f"sense_min_{name}_v"] = min(value for time, value in zip(times, data["v(sense)"])
+                                             if release <= time <= release + 1e-6)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Figures of the laisense record benches")
+    parser.add_argument("bench", choices=["overload", "long_powerdown"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    arguments = parser.parse_args()
+    print(f"reading {arguments.dir}")
+    try:
+        figures = overload(arguments.dir) if arguments.bench == "overload" else long_powerdown(arguments.dir)
+    except measure.MeasureError as problem:
+        print(f"{arguments.bench} measurement failed: {problem}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

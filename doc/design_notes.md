@@ -39,7 +39,13 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The folding sources sat at the edge of saturation at ss_cold. | A plain diode set the PMOS cascode bias. | A triode device with a cascode replica sets it. |
 | The loop showed a right-half-plane pole with the real bias block. | The swing limit devices had their gates on VREF, and their overlap capacitance from VINT into the high-impedance VREF closed a positive loop through the non-inverting input. | The limit devices take their gates from the cascode bias lines, and the stability bench stops on a rising phase. |
 | Clamps from VINT to a rail either leaked or gave way, and a first limiter latched. | 0.1 V between the linear range and the limit, and an OTA able to drive 250 uA. | A small pair compares VINT with its own limits and starves the recycling diode on the outward side only, after a 2 uA dead zone. |
-| The low swing limit oscillates during wind-down (40 mV at tt, 250 mV at ss_cold). | Not resolved. | Open: overload recovery is not built yet. |
+| The high swing limit conducted from VINT 1.03 V at ss_cold and 1.10 V at tt, while VINT reached 1.12 to 1.24 V at 90 uA. It took 26 to 47 uA every cycle and SUM dipped 70 to 86 mV. | VLH and VLL came from a 5 uA string fed by IBO, which the bias block delivered 20 to 38% low. | VLH and VLL are taps of the VREF divider at 0.805 and 0.135 VDD, so they track VREF. The swing bench holds both onsets more than 100 mV outside VINT's excursion. |
+| SUM stepped 70 to 95 mV at every IDAC edge and settled in 11 ns. | A single-stage OTA carried Cint's ramp current through its own Gm (1.3 to 1.9 mS large-signal), and more Gm pushed its crossover past the non-dominant poles. | A two-stage OTA: the recycling folded cascode drives a class-A output stage with 1 pF of Miller compensation and a 1 kOhm zero resistor. |
+| After that, SUM still peaked 45 to 55 mV within 1 ns of each IDAC edge. | The IDAC edge is faster than the loop. | 3 pF of MIM from SUM to VSS. A load on VINT helped less. |
+| The folding sources sat 38 mV from triode at ss_cold. | The triode replica's drop was too small. | XPCR is 1 um wide instead of 1.5 um (67 mV of margin at ss_cold). |
+| The low swing limit rang at every comparator kick during wind-down (15 to 20 mV at ss_cold, 250 mV with IBO at 6 uA). | Two mirrors of a few uA, one with an 80 um gate, gave the limit pair a gain of about 128, so its loop crossed over above the mirror poles. | Each limit pair drives the output stage's input through one mirror (a low-Vt diode on the low side). The step response of benches/swing_step.sp shows no ringing. |
+| The low limit lost its hold in deep overload, and VINT fell to 3 to 60 mV at ss_cold. | SUM drifts far above VREF, and the first stage then pushes about 160 uA into the output stage's input. | The low limit's mirror reaches 260 uA. |
+| A deck read comparator decisions as raw BIT voltages. | ngspice takes `>` in a `.control` line as output redirection. | `gt` and `lt` in comparisons. |
 
 ## Comparator and clocking
 
@@ -48,6 +54,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The comparator showed about 7 mV of hysteresis. | The StrongARM outputs drove NAND inputs whose capacitance depends on the latch's state, so the last decision loaded one side more. | Inverters buffer both outputs into a NOR latch. |
 | Settled words at 50 uA spread over 2 to 5 around their mean of 3.6, so the wake-up measure never found a settled window. | BIT was retimed on the falling edge, half a cycle after the decision. That excess loop delay widened the integrator's swing beyond one IDAC step, and the bitstream clustered. | BIT is retimed by a flip-flop on the clock delayed by three kit delay cells (a few ns), which keeps every IDAC pulse one period long with little excess delay. |
 | The decimator counted one cycle more than the bench after release. | PD fell while CLK was high, and the plain gating NAND passed a runt pulse. | The clock is gated by the kit's integrated clock gate, which takes PD only while CLK is low. |
+| At ss_cold every change of decision examined reached BIT a clock late (52 of 52), the bitstream clustered and VINT's swing grew from 0.40 to 0.64 V. At tt the setup margin was 0.1 to 0.3 ns. | The retiming clock came through three dlygate4sd3 cells, which barely slow at ss_cold (1.6 ns after CLK), while the latch settled 2.0 to 2.9 ns after CLK. With regular-Vt latch devices Vtn + abs(Vtp) nearly fills 1.62 V at -40 C, so the StrongARM regenerated slowly (about 0.7 ns more for each decade less overdrive). | Low-Vt cross-coupled devices and a wider, minimum-length input pair, and four clkdlybuf4s50 cells after the delay gates, which slow with the logic. The retiming clock now comes 2.3, 3.1 and 4.1 ns after CLK at ff_hot, tt and ss_cold, and the channel bench prints late_decisions and retime_margin_ns. |
 
 ## Decimator
 
@@ -62,3 +69,19 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The bench still takes 5.4 to 8.3 CPU minutes at tt and stands in signoff/pending. The XSPICE override was compared with the default on one 2.2 us run at tt: the bitstreams part after 35 cycles, as two runs of a delta-sigma loop at different time steps do, and both hold 33 ones in the 93 cycles compared. |
 | The channel bench reported Cint as 7.27 pF where the integrator holds 8.04 pF. | Its replica MIM was drawn before the integrator's unit size was fixed. | The replica is the integrator's 16 units of 15.7 um. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
+| With `xtrtol=7` the retiming flip-flop missed one decision in the ninth cycle after each release at ss_cold, 2.4 ns after its input had settled, and the bench counted two late decisions. | The trapezoidal rule rang on the flip-flop's internal nodes at the loose truncation tolerance. The same 16-cycle deck captured the decision at the default tolerance, at `xtrtol=4` and at `xtrtol=3`. | `xtrtol=3` in the channel rig. It costs about a third more CPU time. A channel run at the default tolerance did not finish within signoff's 30 minutes at ss_cold. |
+| The sense bench took 230 s at tt once the real integrator loaded SUM, against 8 s in a plain ngspice run of the same deck. | signoff's ngspice start-up file sets `ngbehavior=hsa`, under which every point of a DC sweep here fell back to gmin stepping (75,000 Newton iterations against 1,100). The figures agree to five digits. | The sweep steps by 2 uA. The bench takes about 100 s. |
+
+## Layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The extracted degeneration and clamp offset resistors came out 10 to 12% above the schematic. | The resistors are drawn as 8 and 10 segments, and each segment's ends add about 1 kOhm that a single schematic device does not have. | The schematic writes both as their drawn segments, and the segment lengths give the old values (65 and 76 kOhm at tt). LVS compares the summed lengths. |
+| Devices landed 0.5 um off their computed places. | Tcl integer division (15 / 2 gave 7). | Sizes are converted to doubles first. |
+| mcon spacing errors at guard-ring corners. | The left and bottom ring via strips overlapped at the corner. | One ring bar per device carries vias. |
+| N-well and hvi.5 spacing errors. | PMOS wells of one net were placed 0.3 um apart. | Wells of one net abut, and other wells keep 1.3 um. |
+| metal1 spacing at diode ties of L = 2 devices. | The tie stub missed the gate bar by 0.05 um. | The tie runs from inside the pad to the far edge of the strip. |
+| metal2 and metal3 spacing at the code switches and between links. | Tracks overshot their end vias, riser pads sat at strip ends, and links were 0.4 um apart. | Tracks end at the via enclosure, riser pads are centred along the feature, and links sit on a 0.7 um pitch. |
+| LVS found TAIL_SENSE shorted to MIRROR_UP. | A gate tied to two strips formed two wiring groups, so a track reached both and ran into another net's track. | Tied strips and their gate form one group. |
+| LVS found wrong widths in the clamp mirrors. | A short strip pattern repeated over 6 and 14 strips put drains on the wrong net. | The strip lists are written out in full. |
+
