@@ -4,9 +4,11 @@ Design review
 The plan of laisense was reviewed against its specification before any circuit was drawn,
 and again later by reading. Each finding below came with a concrete failing case worked
 through the plan. The table gives the fix that the design carries and the test or run that
-covers it. The figures in the fix column come from the schematic, in the benches named in
-the last column. A run that is not built yet is named as such, and its row stands in
-``signoff/pending``.
+covers it. Rows 14 onwards come from a review of the landed channel, its operating points
+and waveforms at the three corners, and its measurement code. The figures in the fix column
+come from the benches named in the last column, on the schematic for rows 1 to 12 and with
+the core extracted from its layout for the later rows. An aim that is still missed is said
+so, and its figure stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,10 +107,11 @@ the last column. A run that is not built yet is named as such, and its row stand
        towards five times its level, and the filter leaves IDAC about twice its value 850 ns
        later. The wake-up row starts with PD high and never sees this.
      - costs wake-up after a burst
-     - Raw PD pulls the mirror line to VDD on both sides of the filter, so every release starts
-       from the same state. The boost pulls the line through a diode sized to land at its
-       working level rather than past it, and the filter settles in 150 ns. wake_ns is the
-       worse of a cold release and a release after a burst with PD high for 1 us.
+     - PD parks the mirror line on both sides of the filter about 0.3 V above its working
+       level, so every release starts from the same state. The boost pulls the line through a
+       diode made of reference fingers, and the filter settles in 150 ns. wake_ns is the worse
+       of a cold release and a release after a burst with PD high for 1 us. A release after
+       20 us of PD is recorded by ``make records``.
      - ``channel`` (wake_cold_ns, wake_warm_ns, wake_ns)
    * - 13
      - The specification judges transfer error with the core extracted, and sense deviation and
@@ -116,7 +119,101 @@ the last column. A run that is not built yet is named as such, and its row stand
        schematic. Coupling in the drawn core would not be seen, and a DRC or LVS error in the
        core would gate nothing.
      - rows judged on the wrong netlist
-     - A second configuration of kind analog for laisense_core runs the channel, sense and noise
-       benches on the extracted core at the same limits. It needs the drawn core and a locked
-       limits file of its own.
-     - not built yet, listed in ``signoff/pending``
+     - The core is drawn by layout/core.tcl. The configuration of kind models simulates
+       Magic's extraction of the core in every bench, and signoff/laisense_core.toml, of kind
+       analog, holds DRC, LVS and the core's own sense-deviation row on the core alone.
+     - ``signoff run`` on both configurations
+   * - 14
+     - The PREF sink sat at Vds 0.295 V at ss_cold and 0.836 V at ff_hot against the IBIAS
+       diode's 0.671 and 0.573 V, so IDAC came out 1.9% low and 1.2% high, the whole of the
+       channel's 1.80 and 1.05 %FS.
+     - costs transfer error
+     - Every NMOS sink is made of input units under the same low-Vt cascode, whose gate sits on
+       the IBIAS pin, so each bottom device sits at the input's drain voltage (0.15 to 0.18 V).
+       IDAC reads 99.81 to 100.19 uA on the extracted core.
+     - ``mismatch`` (block_idac_ua) and ``bias`` at every corner, ``channel``
+       (transfer_error_pct)
+   * - 15
+     - The 6 pF line capacitor returned to VSS while the unit gates return to VDD, so above the
+       filter corner PGATE did not follow VDD: 111 uA/V at 173 kHz and 354 uA/V at 720 kHz at
+       tt.
+     - supply rejection
+     - The line capacitor returns to VDD. What is left comes from the cascodes' overlap
+       coupling VDD into the IBIAS line: 3 to 7 uA/V at tt and ff_hot, and 15 uA/V at 1 MHz at
+       ss_cold, above the 10 uA/V that was aimed for.
+     - ``supply`` at every corner (printed, no row); the ss_cold figure stands in
+       ``signoff/pending``
+   * - 16
+     - The IBP and IBO sinks (W 13.5 / L 1) copied an L = 8 diode, so IBO was 7.2 uA at tt and
+       6.2 uA at ss_cold. The OTA tail, the dump standby, the clamp references and the swing-
+       limit string came out 20 to 38% low.
+     - bias accuracy
+     - Sinks of whole input units at the diode's L: IBP and IBO are 10.0 uA within 0.3% at
+       every corner. The blocks biased from them now draw their design currents, so the active
+       current rose to 757 uA at tt (limit 850).
+     - ``bias`` at every corner
+   * - 17
+     - The high swing limit conducted from VINT 1.03 to 1.10 V while VINT reached 1.12 to 1.24
+       V at 90 uA, so the limiter took 26 to 47 uA every cycle and SUM dipped 70 to 86 mV.
+     - costs transfer error
+     - VLH and VLL are taps of the VREF divider (0.805 and 0.135 VDD), so they track VREF. Both
+       onsets stay 130 to 155 mV outside VINT's excursion over the conversion range.
+     - ``swing`` (margin_high_mv, margin_low_mv) at every corner
+   * - 18
+     - The OTA's output mirror was in triode by 13 to 27 mV at 105 to 113 uA, its large-signal
+       Gm was 1.3 to 1.9 mS, and SUM stepped 70 to 95 mV at each IDAC edge, reaching SENSE as
+       4.5 to 9 mV of ripple.
+     - costs transfer error and SENSE ripple
+     - A two-stage OTA with Miller compensation, a class-A output stage with more than 0.35 V
+       of saturation margin over VINT's range, and 3 pF of MIM at SUM. SUM's largest step
+       within a cycle is 16 to 25 mV.
+     - ``channel`` and ``swing`` (sum_step_mv), ``stab_int`` at every corner
+   * - 19
+     - The keep-alive feed and twin were low-Vt devices of 3.2 um2, about 0.3 %FS of mismatch
+       at 1 sigma, and the twin gave 3.62 uA against the sink's 3.70 uA at tt because their
+       drains sat at different voltages.
+     - costs transfer error under mismatch
+     - The twin copies a regular-Vt diode of 50 um2, fed by an NMOS copy of the sink's own
+       diode, so the setting device drops out of their difference. Twin and sink agree within
+       0.05 uA at every corner.
+     - ``mismatch`` (30 samples at tt); a scratch operating point for the twin against the sink
+   * - 20
+     - At ss_cold the comparator's latch settled 1.7 to 2.6 ns after CLK, but the retiming
+       flip-flop sampled at 2.1 to 2.4 ns, so every change of decision examined reached BIT a
+       clock late. At tt the margin was 0.1 to 0.3 ns.
+     - breaks the modulator at ss_cold
+     - Low-Vt latch devices and a wider input pair in the StrongARM, and five clkdlybuf4s50
+       cells after the three delay gates, which slow with the logic. The retiming clock comes
+       2.6 to 4.8 ns after CLK.
+     - ``channel`` (late_decisions, retime_margin_ns) at every corner
+   * - 21
+     - The boost pulled PGATE 115 mV below its working level at tt while WAKE was high, and at
+       the reported wake-up time IDAC was still about 9% high.
+     - costs wake-up
+     - PD parks the line 0.3 V above its working level, the boost diode is made of reference
+       fingers, and the boost sink's own channel charge cancels most of the release kick. IDAC
+       settles within 0.25% in 700 to 950 ns on the extracted core. The aim of 400 ns, and of
+       settling before READY at ss_cold, is missed.
+     - ``idac_wake`` at every corner (printed, no row); the miss stands in ``signoff/pending``
+   * - 22
+     - The sense and stab_rgc benches held SUM with an ideal 1 S servo and 100 pF in place of
+       the integrator.
+     - stand-in for a block
+     - Both benches load the input stage with the real integrator and comparator, closed at DC
+       by the noise bench's 1 GH inductor across Cint.
+     - ``sense``, ``stab_rgc`` and the core's ``core_sense`` at every corner
+   * - 23
+     - The integrator's low swing limit rang during wind-down (40 mV at tt and 250 mV at
+       ss_cold in a block run).
+     - overload recovery
+     - Each limit pair drives the output stage's input through one mirror, so its loop crosses
+       over below the mirror poles.
+     - ``make records`` (benches/swing_step.sp and the overload steps of benches/overload.sp)
+   * - 24
+     - The dump-node servo and follower, the SUM clamp and the swing limiter had no stability
+       figure.
+     - unknown margin
+     - The dump servo, closed in normal operation, shows 84 to 86 deg at every corner. The
+       clamp and the limiter act only in overload, and their step responses in doc/records.md
+       show no ringing.
+     - ``stab_dump`` at every corner; ``make records``

@@ -36,15 +36,16 @@ XCKD CK VSS VSS VDD VDD CKD sky130_fd_sc_hd__buf_2
 * on a delayed clock, and every IDAC pulse is exactly one clock period long. The delay
 * must outlast the comparator by 1 ns at every corner, or a decision reaches BIT a cycle
 * late. dlygate4sd3 hardly slows at ss_cold while the comparator does, so the chain ends
-* in clkdlybuf4s50 cells, which slow with the logic (CKR 2.3, 3.1 and 4.1 ns after CLK at
-* ff_hot, tt and ss_cold). A much longer delay widens the integrator's swing.
+* in clkdlybuf4s50 cells, which slow with the logic. A much longer delay widens the
+* integrator's swing.
 XDL1 CK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__dlygate4sd3_1
 XDL2 CKD1 VSS VSS VDD VDD CKD2 sky130_fd_sc_hd__dlygate4sd3_1
 XDL3 CKD2 VSS VSS VDD VDD CKD3 sky130_fd_sc_hd__dlygate4sd3_1
 XDL4 CKD3 VSS VSS VDD VDD CKD4 sky130_fd_sc_hd__clkdlybuf4s50_1
 XDL5 CKD4 VSS VSS VDD VDD CKD5 sky130_fd_sc_hd__clkdlybuf4s50_1
 XDL6 CKD5 VSS VSS VDD VDD CKD6 sky130_fd_sc_hd__clkdlybuf4s50_1
-XDL7 CKD6 VSS VSS VDD VDD CKR sky130_fd_sc_hd__clkdlybuf4s50_1
+XDL7 CKD6 VSS VSS VDD VDD CKD7 sky130_fd_sc_hd__clkdlybuf4s50_1
+XDL8 CKD7 VSS VSS VDD VDD CKR sky130_fd_sc_hd__clkdlybuf4s50_1
 XRT CKR Q PDSB VSS VSS VDD VDD BITI BITN sky130_fd_sc_hd__dfrbp_1
 XBIT BITI VSS VSS VDD VDD BIT sky130_fd_sc_hd__buf_2
 

@@ -61,3 +61,4 @@ def test_table_has_a_column_per_condition():
     lines = sweep.table([finished(NOISE_OUTPUT)])
     assert lines[0] == "| Figure | tt temp=27 | tt temp=85 |"
     assert "| in_rms_na | 31.291 | 31.517 |" in lines
+    assert lines[-1].startswith("| CPU time of the run, s |")

@@ -37,6 +37,7 @@ class Run:
         self.config, self.bench, self.corner, self.at, self.samples = config, bench, corner, at, samples
         self.label = label or corner
         self.code = None
+        self.cpu_s = None
         self.figures = {}
         self.rows = []
         self.output = ""
@@ -52,7 +53,7 @@ class Run:
         return command
 
     def folder(self, base):
-        name = f"{self.bench}_{self.label}" + ("_samples" if self.samples else "")
+        name = f"{self.bench}_{self.label}"
         return os.path.join(base, re.sub(r"[^A-Za-z0-9_.-]", "_", name))
 
 
@@ -100,14 +101,16 @@ def execute(run, base):
     folder = run.folder(base)
     os.makedirs(os.path.dirname(folder), exist_ok=True)
     print(f"running {run.bench} at {run.label}", flush=True)
-    try:
-        result = subprocess.run(run.command(folder), cwd=ROOT, capture_output=True, text=True, timeout=3600)
-        run.code = result.returncode
-        run.output = result.stdout + result.stderr
-    except subprocess.TimeoutExpired:
-        run.code = "a time-out after 3600 s"
+
+    # wait for the run with wait4, whose resource use covers the simulators it waited for
     with open(folder + ".log", "w") as handle:
-        handle.write(run.output)
+        process = subprocess.Popen(run.command(folder), cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    run.code = process.returncode
+    run.cpu_s = usage.ru_utime + usage.ru_stime
+    with open(folder + ".log") as handle:
+        run.output = handle.read()
     parse_output(run)
     print(f"done {run.bench} at {run.label}: exit {run.code}", flush=True)
     return run
@@ -118,7 +121,9 @@ def plan(mode):
     with open(os.path.join(ROOT, CONFIG), "rb") as handle:
         benches = [bench["name"] for bench in tomllib.load(handle).get("bench", [])]
     if mode == "corners":
-        runs = [Run(CONFIG, bench, corner) for bench in benches for corner in CORNERS]
+        # the mismatch bench runs once at each corner on the nominal draw, and 30 times at tt
+        runs = [Run(CONFIG, bench, corner, samples=0 if bench == "mismatch" else None)
+                for bench in benches for corner in CORNERS]
         runs.append(Run(CONFIG, "mismatch", "tt", samples=MISMATCH_SAMPLES, label="tt_30_samples"))
         return runs
     if mode == "crossings":
@@ -141,6 +146,12 @@ def table(runs):
     for name in names:
         cells = [run.figures.get(name, {}).get(condition, "") for run, condition in columns]
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    # the CPU time goes under each run's first column
+    cells, seen = [], set()
+    for run, _ in columns:
+        cells.append(f"{run.cpu_s:.0f}" if run.cpu_s is not None and id(run) not in seen else "")
+        seen.add(id(run))
+    lines.append("| CPU time of the run, s | " + " | ".join(cells) + " |")
     return lines
 
 

@@ -1,0 +1,148 @@
+"""Tests of the overload and long power-down figures on synthetic runs"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+TOOLS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools")
+POST = os.path.join(TOOLS, "records_post.py")
+
+PERIOD = 25e-9
+TEDGE = 5e-9
+VDD = 1.8
+COLUMNS = ["time", "v(bit)", "v(word2)", "v(word1)", "v(word0)", "v(ready)", "v(pd)", "v(sense)",
+           "v(xdut.vint)", "v(xdut.sum)", "i(vmeter)", "i(vdd)", "i(vrep)", "v(ibias)"]
+
+# overload windows: 0 uA to 8, 50 uA to 20, 120 uA to 28, 50 uA to 40
+OVERLOAD_WORDS = ([0] * 8 + [1, 2, 3, 4, 3, 4, 4, 3, 4, 3, 4, 4] + [7] * 8
+                  + [6, 5, 4, 3, 4, 4, 3, 4, 3, 4, 4, 3])
+SETTLED = [4, 3, 4, 4, 3, 4, 4, 3, 4, 4, 3, 4]
+LATE = [0, 1, 2, 4, 3, 4, 4, 3, 4, 4, 3, 4]
+
+
+def first_edge(release):
+    return TEDGE + (int((release - TEDGE) / PERIOD) + 1) * PERIOD
+
+
+def window_end(release, window):
+    return first_edge(release) + (8 * window + 1) * PERIOD
+
+
+def write_run(folder, stretches, stop, hold=None, dips=()):
+    """Write plan.txt and channel.txt.
+
+    stretches are (release, words) pairs, each word shown from just after its window's end
+    edge. hold maps an interval to (VINT mean, VINT peak to peak, SUM peak to peak) with a
+    square ripple of 1 ns period, and dips are (start, stop, level) of SENSE.
+    """
+    rows = []
+    for index in range(int(stop / 1e-9) + 1):
+        time = index * 1e-9
+        word = 0
+        for release, words in stretches:
+            for window, value in enumerate(words, start=1):
+                if window_end(release, window) + 0.1e-9 < time <= window_end(release, window) + 8 * PERIOD + 0.1e-9:
+                    word = value
+        vint, sum_level = 0.9, 0.85
+        for (start, end), (mean, vint_pp, sum_pp) in (hold or {}).items():
+            if start <= time <= end:
+                sign = 1 if index % 2 else -1
+                vint, sum_level = mean + sign * vint_pp / 2, 0.85 + sign * sum_pp / 2
+        sense = 0.6
+        for start, end, level in dips:
+            if start <= time <= end:
+                sense = level
+        rows.append([time, 0.0, VDD * (word >> 2 & 1), VDD * (word >> 1 & 1), VDD * (word & 1), VDD, 0.0,
+                     sense, vint, sum_level, 50e-6, -500e-6, -1e-12, 0.62])
+    with open(os.path.join(folder, "channel.txt"), "w") as handle:
+        handle.write(" ".join(COLUMNS) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    releases = [release for release, _ in stretches] + [stop + 1e-6]
+    with open(os.path.join(folder, "plan.txt"), "w") as handle:
+        handle.write(f"plan_period = {PERIOD:e}\nplan_tedge = {TEDGE:e}\nplan_release_cold = {releases[0]:e}\n"
+                     f"plan_release_warm = {releases[1]:e}\nplan_vdd = {VDD:e}\n")
+
+
+def run_post(folder, bench):
+    result = subprocess.run([sys.executable, POST, bench, "--dir", str(folder)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            figures[name.strip()] = float(value)
+    return result, figures
+
+
+RELEASE = TEDGE + 4.2 * PERIOD
+
+
+@pytest.fixture(scope="module")
+def overload_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("overload")
+    # the holds reach a little past the windows that the figures read
+    low = (window_end(RELEASE, 4) - 2e-9, window_end(RELEASE, 8) + 2e-9)
+    high = (window_end(RELEASE, 24) - 2e-9, window_end(RELEASE, 28) + 2e-9)
+    write_run(folder, [(RELEASE, OVERLOAD_WORDS)], window_end(RELEASE, 40) + 2 * PERIOD,
+              hold={low: (0.3, 0.02, 0.04), high: (1.5, 0.006, 0.008)},
+              dips=[(window_end(RELEASE, 6), window_end(RELEASE, 6) + 10e-9, 0.45),
+                    (window_end(RELEASE, 30), window_end(RELEASE, 30) + 10e-9, 0.55)])
+    return run_post(folder, "overload")
+
+
+def test_overload_recovery_known_answer(overload_run):
+    # From 0 uA the third word after the step (window 11) is the first within 1 LSB of the
+    # settled 3.625 for good: 24 cycles after window 8 ends, less the 0.75 cycle to the step.
+    # From 120 uA it is the third word too (window 31).
+    result, figures = overload_run
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["recovery_from_low_ns"] == pytest.approx(581.25, abs=0.5)
+    assert figures["recovery_from_high_ns"] == pytest.approx(581.25, abs=0.5)
+
+
+def test_overload_holds_known_answer(overload_run):
+    _, figures = overload_run
+    assert figures["vint_ripple_low_mv"] == pytest.approx(20.0, abs=0.1)
+    assert figures["sum_ripple_low_mv"] == pytest.approx(40.0, abs=0.1)
+    assert figures["vint_at_low_limit_v"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["vint_ripple_high_mv"] == pytest.approx(6.0, abs=0.1)
+    assert figures["vint_at_high_limit_v"] == pytest.approx(1.5, abs=2e-3)
+
+
+def test_overload_sense_minimum_of_each_half(overload_run):
+    _, figures = overload_run
+    assert figures["sense_min_low_v"] == pytest.approx(0.45)
+    assert figures["sense_min_high_v"] == pytest.approx(0.55)
+
+
+def test_overload_stuck_word_fails(tmp_path):
+    # a channel that never leaves 7 after the overload is not converting
+    words = OVERLOAD_WORDS[:28] + [7] * 12
+    write_run(tmp_path, [(RELEASE, words)], window_end(RELEASE, 40) + 2 * PERIOD)
+    result, figures = run_post(tmp_path, "overload")
+    assert result.returncode != 0
+    assert "not converting" in result.stdout
+    assert "recovery_from_high_ns" not in figures
+
+
+@pytest.mark.parametrize("first, second, burst, after", [(SETTLED, LATE, 245.0, 845.0),
+                                                          (LATE, SETTLED, 845.0, 245.0)])
+def test_long_powerdown_wake_in_both_orders(tmp_path, first, second, burst, after):
+    warm = TEDGE + 904.2 * PERIOD
+    write_run(tmp_path, [(RELEASE, first), (warm, second)], window_end(warm, 12) + 2 * PERIOD,
+              dips=[(warm + 100e-9, warm + 110e-9, 0.5)])
+    result, figures = run_post(tmp_path, "long_powerdown")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["wake_burst_ns"] == pytest.approx(burst, abs=0.5)
+    assert figures["wake_after_long_pd_ns"] == pytest.approx(after, abs=0.5)
+    assert figures["sense_min_after_long_pd_v"] == pytest.approx(0.5)
+    assert figures["sense_min_burst_v"] == pytest.approx(0.6)
+
+
+def test_missing_run_fails(tmp_path):
+    result, figures = run_post(tmp_path, "overload")
+    assert result.returncode != 0
+    assert "missing" in result.stdout
+    assert not figures

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the channel was designed, with its cause and the fix that the design now carries. Every figure here comes from the schematic. Figures quoted with a bench name (channel, noise, sense) come from `signoff sim signoff/laisense.toml BENCH`; the others come from scratch decks of single blocks at tt, outside the repository, unless a corner is named.
+Each entry is a failure met while the channel was designed, with its cause and the fix that the design now carries. Figures come from the schematic unless they are said to come from the extracted core. Figures quoted with a bench name (channel, noise, sense) come from `signoff sim signoff/laisense.toml BENCH`; the others come from scratch decks of single blocks, outside the repository, at tt unless a corner is named.
 
 ## Input stage and current cells
 
@@ -19,16 +19,24 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The wake-up boost never acted. | The boost node's pull-up was driven by the wrong polarity of WAKE, so it fought the boost sink. | The pull-up acts in power-down only. |
+| The wake-up boost never acted. | The boost node's pull-up was driven by the wrong polarity of WAKE, so it fought the boost sink. | The pull-up acted in power-down only. It was later replaced by the park switches below. |
 | The filtered line jumped by 30 to 60 mV when the boost ended. | The boost device sat on the line with its drain rising to VDD, and its channel charge moved onto the line. | The boost device is diode-connected on its own node and joins the line through a switch, so its gate leaves the line with it. |
-| Every sink dipped at release, and the references took 400 ns. | Power-down switches in the sources of the sinks, and a large boost device on the IBIAS line, coupled their gate charge into the IBIAS line. | The input diode stays on in power-down, the switches sit on the drain side, and the boost sink is short. |
-| IDAC at ff_hot came out 2.1% low. | About 14 nA of leakage through the power-down pull-up and the bypass switches dropped 2.6 mV across a 142 kOhm filter resistor. | High-Vt pull-up and bypass PMOS, and a 35 kOhm filter. |
+| Every sink dipped at release, and the references took 400 ns. | Power-down switches in the sources of the sinks, and a large boost device on the IBIAS line, coupled their gate charge into the IBIAS line. | The input diode stays on in power-down, and the switches sit above the bottom devices (see the cascoded sinks below). |
+| IDAC at ff_hot came out 2.1% low. | About 14 nA of leakage through the power-down pull-up and the bypass switches dropped 2.6 mV across a 142 kOhm filter resistor. | High-Vt bypass PMOS and a shorter filter resistor (14 kOhm today). |
 | The noise bench read 62 to 66 nA rms at tt. | VSREF came from a resistor string fed by a short mirror device. The sense node follows VSREF, so its noise drove current through the sense device's 100 kOhm and 2 pF. | VREF and VSREF come from a resistor divider on VDD, which adds only its own thermal noise. Note that the SENSE level now follows VDD (0.530 V at ss_cold, 0.665 V at ff_hot in the channel bench); the sense-deviation row bounds only its movement with Iin. |
 | VREF and VSREF moved by 10 to 20 mV at the bit rate, and VREF took 300 ns to settle after release. | 0.1 pF on a 45 kOhm divider does not hold against the OTA's and the comparator's kickback, and 2 pF does not settle within the wake-up window. | 2 pF on each, and a ten times stronger divider of the same ratio joined during the 4-cycle boost window. |
 | The noise bench read 46 nA rms at tt after the divider change. | The IDAC reference ran at 10 uA, so the shot noise of its NMOS sink and the reference's own noise were multiplied by 10 into IDAC. The filter resistor's kT/C on the 4.4 pF line adds 24 nA that a larger resistor does not reduce. | The reference runs at 40 uA, and 6 pF of MIM sits on the line beside the unit gates with a 14 kOhm filter resistor (the same 150 ns). The noise bench then read 34.0 nA at 27 C and 34.7 nA at 85 C. The IBIAS input diode, whose noise the mirrors still multiply by 10 into IDAC, is now the largest term. |
-| The IDAC line settled for microseconds after release, and the channel's 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 35 kOhm filter (150 ns), and the fixes to the dump node above. |
-
-| IDAC reads about 2% low at ss_cold (transfer error 1.8% at 90 uA). | PREF sits near 0.3 V at ss_cold, because the regular-Vt reference needs 1.3 V of gate drive there, and the NMOS sink's current falls by 2% from the input diode's drain voltage to 0.3 V. A cascode has no room. | Open. A follower between the reference's drain and its gate would lift the sink's node by a threshold. |
+| The IDAC line settled for microseconds after release, and the channel's 50 uA segment read 2.75% low. | With a 0.7 us filter every kick of the wake-up (the boost's level error, SUM's release) stayed on the line for microseconds. A longer bypass did not help, because IDAC switching moved PREF while the line was bypassed. | A 150 ns filter, and the fixes to the dump node above. |
+| IDAC read 1.9% low at ss_cold and 1.2% high at ff_hot (transfer error 1.80 and 1.05 %FS). | The PREF sink sat at Vds 0.295 V at ss_cold and 0.836 V at ff_hot against the IBIAS diode's 0.671 and 0.573 V, and its output conductance moved its current. A follower lifting the node alone would have made ff_hot about 3% high. | Every sink is made of input units (W 64 / L 8) under the same low-Vt cascode, whose gate sits on the IBIAS pin, and the input diode has that cascode too. Each bottom device sits at 0.15 to 0.18 V, and IDAC reads 99.81 to 100.19 uA. |
+| IBP and IBO came out 6.2 to 8.1 uA, and every block biased from them ran 20 to 38% low. | Sinks of W 13.5 / L 1 copied an L = 8 diode. | Sinks of whole input units at the diode's L. |
+| A power-down switch above the low-Vt cascode kicked IBIAS by 90 mV at release. | The cascode sat in strong inversion with no current, and its channel charge moved onto the IBIAS line. | The switch sits between the bottom device and its cascode. |
+| Cascodes of W 768 / L 4 on the pin loaded the IBIAS line with 30 pF and kicked it by 44 mV. | Too much gate on the pin. | Cascodes twice the unit width at L = 1.5. |
+| IDAC came out 0.17% high. | One 128 um finger on the input cascode against 64 um fingers on the sinks. | Equal 64 um fingers everywhere. |
+| Above the filter corner the input-referred supply current reached 354 uA/V at 720 kHz. | The 6 pF line capacitor returned to VSS while the unit gates return to VDD. | The capacitor returns to VDD. The overlap of the cascodes still couples VDD into the IBIAS line, so 15 uA/V remain at 1 MHz at ss_cold. Narrower cascodes (96 and 64 um) and a separately biased cascode line each traded it for IDAC error or a larger release kick. |
+| The boost pulled PGATE 115 mV below its working level while WAKE was high, and IDAC was still 9% high at the reported wake-up. | A short boost diode sized at tt, with the line pulled to VDD in power-down. | PD parks the line 0.3 V above its level through the boost diode and a 0.3 uA trickle, the boost diode is made of twelve reference fingers, and the boost sink (L = 5.2) ends WAKE with a channel charge that cancels most of the release kick. The balance is delicate: L from 4.8 to 5.6 worked, and a cascode width change moved ff_hot between 625 and 1025 ns. IDAC now settles in 700 to 950 ns on the extracted core, not the 400 ns aimed for. |
+| A cascoded boost sink coupled PBOOST's return to its park level into IBIAS (35 fC). | The cascode's overlap. | No cascode, and the switch at PBOOST. |
+| Regular-Vt keep-alive devices on the low-Vt IBP line sat below threshold at ss_cold. | pfet_01v8 needs more gate drive than the IBP line gives there. | The twin has its own regular-Vt diode, fed by an NMOS copy of the sink's diode. |
+| The first IDAC wake-up bench read current limited by headroom. | It held IDAC into a SUM that was still pulled up, and VINT ramped into its limit once IDAC was off its final value. | IDAC is steered as the clocking block steers it, a resistor across Cint keeps VINT in range, and the bench fails when SUM leaves its level. |
 
 ## Integrator
 
@@ -54,7 +62,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The comparator showed about 7 mV of hysteresis. | The StrongARM outputs drove NAND inputs whose capacitance depends on the latch's state, so the last decision loaded one side more. | Inverters buffer both outputs into a NOR latch. |
 | Settled words at 50 uA spread over 2 to 5 around their mean of 3.6, so the wake-up measure never found a settled window. | BIT was retimed on the falling edge, half a cycle after the decision. That excess loop delay widened the integrator's swing beyond one IDAC step, and the bitstream clustered. | BIT is retimed by a flip-flop on the clock delayed by three kit delay cells (a few ns), which keeps every IDAC pulse one period long with little excess delay. |
 | The decimator counted one cycle more than the bench after release. | PD fell while CLK was high, and the plain gating NAND passed a runt pulse. | The clock is gated by the kit's integrated clock gate, which takes PD only while CLK is low. |
-| At ss_cold every change of decision examined reached BIT a clock late (52 of 52), the bitstream clustered and VINT's swing grew from 0.40 to 0.64 V. At tt the setup margin was 0.1 to 0.3 ns. | The retiming clock came through three dlygate4sd3 cells, which barely slow at ss_cold (1.6 ns after CLK), while the latch settled 2.0 to 2.9 ns after CLK. With regular-Vt latch devices Vtn + abs(Vtp) nearly fills 1.62 V at -40 C, so the StrongARM regenerated slowly (about 0.7 ns more for each decade less overdrive). | Low-Vt cross-coupled devices and a wider, minimum-length input pair, and four clkdlybuf4s50 cells after the delay gates, which slow with the logic. The retiming clock now comes 2.3, 3.1 and 4.1 ns after CLK at ff_hot, tt and ss_cold, and the channel bench prints late_decisions and retime_margin_ns. |
+| At ss_cold every change of decision examined reached BIT a clock late (52 of 52), the bitstream clustered and VINT's swing grew from 0.40 to 0.64 V. At tt the setup margin was 0.1 to 0.3 ns. | The retiming clock came through three dlygate4sd3 cells, which barely slow at ss_cold (1.6 ns after CLK), while the latch settled 2.0 to 2.9 ns after CLK. With regular-Vt latch devices Vtn + abs(Vtp) nearly fills 1.62 V at -40 C, so the StrongARM regenerated slowly (about 0.7 ns more for each decade less overdrive). | Low-Vt cross-coupled devices and a wider, minimum-length input pair, and five clkdlybuf4s50 cells after the delay gates, which slow with the logic. The retiming clock now comes 2.6, 3.5 and 4.8 ns after CLK at ff_hot, tt and ss_cold (four cells left 0.9 ns of margin at ff_hot on the extracted core), and the channel bench prints late_decisions and retime_margin_ns. |
 
 ## Decimator
 
