@@ -150,14 +150,14 @@ so, and its figure stands in ``signoff/pending``.
      - bias accuracy
      - Sinks of whole input units at the diode's L: IBP and IBO are 10.0 uA within 0.3% at
        every corner. The blocks biased from them now draw their design currents, so the active
-       current rose to 757 uA at tt (limit 850).
+       current rose to 761 uA at tt (limit 850).
      - ``bias`` at every corner
    * - 17
      - The high swing limit conducted from VINT 1.03 to 1.10 V while VINT reached 1.12 to 1.24
        V at 90 uA, so the limiter took 26 to 47 uA every cycle and SUM dipped 70 to 86 mV.
      - costs transfer error
      - VLH and VLL are taps of the VREF divider (0.805 and 0.135 VDD), so they track VREF. Both
-       onsets stay 130 to 155 mV outside VINT's excursion over the conversion range.
+       onsets stay 125 to 152 mV outside VINT's excursion over the conversion range.
      - ``swing`` (margin_high_mv, margin_low_mv) at every corner
    * - 18
      - The OTA's output mirror was in triode by 13 to 27 mV at 105 to 113 uA, its large-signal

@@ -14,57 +14,84 @@ SENSEK ----/                 |                                   |              
                                                <-- IDAC_CODE
 ```
 
-Every analog block is a hand-written SPICE subcircuit of kit devices and kit standard cells (spice/), and the decimator is synthesisable SystemVerilog (rtl/) that joins the ngspice run through d_cosim and Verilator.
+Every analog block is a hand-written SPICE subcircuit of kit devices and kit standard cells (spice/), and the decimator is synthesisable SystemVerilog (rtl/) that joins the ngspice run through d_cosim and Verilator. The core, which holds the input stage and the IFLOOR and IDAC cells, is drawn by a Magic script (layout/core.tcl), and every bench simulates Magic's extraction of it. The other blocks are simulated as schematics.
+
+![The drawn core, 99.7 um by 70.9 um](doc/core_layout.png)
 
 ## Results
 
-Each figure below comes from the schematic (no block is drawn yet) and names the run that made it. The runs are `signoff sim signoff/laisense.toml BENCH --corner CORNER`, whose benches are listed in signoff/laisense.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The extracted column simulates Magic's extraction of the drawn core with every other block as a schematic, and was made by `make corners` ([doc/corners.md](doc/corners.md)). The schematic column simulates every block as a schematic, and was made by `python3 tools/sweep.py corners --schematic --doc doc/corners_schematic.md` ([doc/corners_schematic.md](doc/corners_schematic.md)). The margin is the distance of the worst extracted figure from its limit. Noise is estimated from .noise, because ngspice has no periodic noise analysis.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
-|---|---|---|---|---|---|---|
-| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.098 | 0.243 | 0.078 | channel | schematic |
-| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.079 | 1.80 | 1.05 | channel | schematic |
-| Transfer error under mismatch, worst of 30 samples | at most 2.5 %FS | 1.33 | | | mismatch | schematic block figures and the model equation |
-| Sense-node deviation over 0 to 100 uA | at most 15 mV | 2.97 | 3.27 | 2.86 | sense | schematic |
-| Input-referred noise, 10 kHz to 2.5 MHz, at 27 C and 85 C | at most 40 nA rms (stretch 25) | 34.0, 34.7 | | | noise | schematic, estimated from .noise |
-| Wake-up, worse of a cold release and a release after 1 us of PD | at most 1000 ns (stretch 400) | 445 | 645 | 445 | channel | schematic |
-| Power-down supply current, sensed current excluded | at most 2 uA at ff_hot | | | 0.71 | powerdown | schematic |
-| Active supply current, sensed current excluded | at most 850 uA at tt | 478 | 423 | 510 | channel | schematic |
-| Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 68.2 | 70.2 | 67.4 | stab_int | schematic |
-| Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 67.9 | 66.5 | 67.4 | stab_rgc | schematic |
-| Model agreement | at most 0.5 %FS | | | | model | not built yet |
-| SENSE level at 50 uA (reported) | | 0.598 V | 0.530 V | 0.665 V | channel | schematic |
-| SENSE minimum during wake-up (reported) | | 0.570 V | 0.462 V | 0.646 V | channel | schematic |
-| IBIAS pin level (reported) | | 0.618 V | 0.671 V | 0.573 V | channel | schematic |
-| Cint from the replica MIM (reported) | | 8.04 pF | 9.07 pF | 7.07 pF | channel | schematic |
+| Figure | Limit | Schematic tt / ss_cold / ff_hot | Extracted tt / ss_cold / ff_hot | Margin | Bench |
+|---|---|---|---|---|---|
+| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.076 / 0.095 / 0.154 | 0.099 / 0.096 / 0.044 | 0.40 LSB | channel |
+| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.013 / 0.084 / 0.228 | 0.009 / 0.082 / 0.214 | 2.29 %FS | channel |
+| Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.35 | 1.46 | 1.04 %FS | mismatch (block figures and the model equation) |
+| Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.18 / 3.50 / 2.98 | 3.11 / 3.76 / 2.78 | 11.2 mV | sense; core_sense in signoff/laisense_core.toml |
+| Input-referred noise, 10 kHz to 2.5 MHz, tt at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.1, 31.4 | 31.0, 31.3 | 8.7 nA (stretch missed by 6.3) | noise |
+| Wake-up, worse of a cold release and a release after 1 us of PD | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
+| Power-down supply current at ff_hot, sensed current excluded | at most 2 uA | 1.27 | 1.29 | 0.71 uA | powerdown |
+| Active supply current at tt, sensed current excluded | at most 850 uA | 768 | 761 | 89 uA | channel |
+| Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 63.4 / 65.9 / 58.9 | 63.3 / 66.0 / 58.8 | 3.8 deg | stab_int |
+| Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 69.9 / 69.7 / 68.6 | 71.2 / 71.8 / 70.0 | 15.0 deg | stab_rgc |
+| Model agreement | at most 0.5 %FS | | | | model, not built yet |
 
-The transfer error at ss_cold is the largest of the binding figures. There IDAC reads about 2% low because its reference node sits near 0.3 V, where the NMOS sink that feeds it loses current (see the design notes). The stretch rows for noise and wake-up are missed. The channel bench took 5.4 and 8.3 CPU minutes at tt in two runs on its own, and 5.7 to 6.1 at each corner with the three corners in parallel, against the plan's budget of 5. The run time of this shared machine varies by that much from run to run, and the bench is over budget either way.
+The figures below have no locked row. They are the design's own aims, printed by the benches named.
 
-Rows that are not met, and every part that is not built yet, are listed with their reasons in [signoff/pending](signoff/pending). The design choices and the failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
+| Figure | Aim | Extracted tt / ss_cold / ff_hot | Bench |
+|---|---|---|---|
+| Decisions that reach BIT a cycle late | 0 | 0 / 0 / 0 | channel (late_decisions) |
+| Margin of the retiming clock over the comparator's latch | at least 1 ns | 1.71 / 1.88 / 1.19 ns | channel (retime_margin_ns) |
+| Largest step of SUM within a cycle | at most 30 mV | 18.3 / 16.0 / 24.5 mV | channel (sum_step_mv) |
+| Swing limits outside VINT's excursion, high and low | at least 100 mV | 152 and 141 / 129 and 125 / 129 and 132 mV | swing |
+| IBP and IBO | within 5% of 10 uA | 10.02 and 10.01 / 10.00 and 9.99 / 10.03 and 10.02 uA | bias |
+| IDAC at SUM's level | within 0.3% of 100 uA | 99.98 / 99.81 / 100.18 uA | bias, mismatch |
+| Input-referred supply current, worst of 100 kHz, 1 MHz and 2.5 MHz | at most 10 uA/V | 6.6 / 15.3 / 5.5 uA/V (missed at ss_cold) | supply |
+| IDAC within 0.25% of its final value after release | within 400 ns, and before READY (850 ns) | 700 / 950 / 750 ns (missed) | idac_wake |
+| Phase margin of the dump-node servo | at least 55 deg | 84.1 / 85.3 / 84.1 deg | stab_dump |
+| SENSE level at 50 uA (reported) | | 0.600 / 0.531 / 0.668 V | channel |
+| SENSE minimum during wake-up (reported) | | 0.562 / 0.457 / 0.642 V | channel |
+| IBIAS pin level (reported) | | 0.620 / 0.673 / 0.575 V | channel |
+| Cint from the replica MIM (reported) | | 8.04 / 9.07 / 7.07 pF | channel |
+| Area of the drawn core (reported) | | 99.7 um x 70.9 um, 7070 um2 | signoff/laisense_core.toml |
+
+The active current rose from 478 to 761 uA at tt when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator now draws 476 uA of it. The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed.
+
+The project budgets the channel bench at 5 CPU minutes a corner. It takes 17.5 to 17.9 CPU minutes a corner on the schematic and 22.8 to 23.6 with the core extracted, so it stands in signoff/pending. The tighter XSPICE time-step tolerance that the retiming flip-flop needs adds about a third (see the design notes).
+
+Rows that are not met, aims that are missed, and every part that is not built yet are listed with their reasons in [signoff/pending](signoff/pending). The design choices and the failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst). The runs at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), and the overload and long power-down records in [doc/records.md](doc/records.md).
 
 ## Getting started
 
-You need the tools of the workplace image: ngspice 45 with XSPICE and d_cosim, Verilator, Python 3 with venv, GNU make, a C++ compiler, the sky130A kit under `$PDK_ROOT`, and the sign-off tool `signoff` (see below). Two commands do all the set-up:
+You need the tools of the workplace image: ngspice 45 with XSPICE and d_cosim, Verilator, Magic, Python 3 with venv, GNU make, a C++ compiler, the sky130A kit under `$PDK_ROOT`, and the sign-off tool `signoff` (see below). Two commands do all the set-up:
 
 ```
 make typ IIN=40u    # builds the decimator and runs the channel at 27 C and 1.8 V for one current
 make test           # builds everything, runs the tests of the measurement code and signs off
 ```
 
-`make typ` prints the current out of SENSE, the corrected density against the ideal, the mean word and the supply current. IIN takes SPICE notation (40u, 4e-5) from 0 to 120 uA; anything else is refused before a simulation starts.
+`make typ` prints the current out of SENSE, the corrected density against the ideal, the mean word and the supply current. It simulates the schematic of every block, the core included. IIN takes SPICE notation (40u, 4e-5, 40U) from 0 to 120 uA; anything else is refused before anything is built.
 
 | Target | What it does |
 |---|---|
-| `make` | Builds the decimator's d_cosim library into build/decimator/ |
+| `make` | Builds the decimator's d_cosim library into build/decimator/ and draws the core into build/layout/ |
 | `make typ IIN=40u` | Runs the channel at tt for one current |
-| `make corners` | Runs every bench at tt, ss_cold and ff_hot, and the mismatch bench with 30 samples |
-| `make test` | Runs the pytest suite of tools/, then `signoff run` on signoff/laisense.toml, then prints signoff/pending |
-| `make layout`, `pex`, `model`, `rtl`, `sta`, `envelope` | Not built yet; they say so and exit with an error |
+| `make test` | Runs the pytest suite of tools/, then `signoff run` on both configurations in signoff/, then prints signoff/pending |
+| `make corners` | Runs every bench at tt, ss_cold and ff_hot, and the mismatch bench with 30 samples, and writes doc/corners.md. It goes on after a failure and fails at the end if any run failed. |
+| `make crossings` | Runs each block's short bench and the channel at the crossings of the ranges, and writes doc/crossings.md |
+| `make records` | Runs the overload steps, a wake-up after 20 us of power-down and the integrator's limit steps at the three corners, and writes doc/records.md |
+| `make layout` | Draws the core, checks its DRC and LVS, and plots doc/core_layout.png |
+| `make pex` | Extracts the core and runs its benches on the extraction at every corner |
+| `make model`, `rtl`, `sta`, `envelope` | Not built yet; they say so and exit with an error |
 | `make clean` | Removes build/ |
+
+`make corners`, `crossings` and `records` take JOBS=N (default 4) for the number of simulations run at once.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and is required: `make test` and `.ci/run` call `signoff run signoff/laisense.toml`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdict reads `SIGNOFF OPEN`. The locked limits are in signoff/laisense.limits.toml, an exact copy of the project's locked file. `signoff help` is the manual.
+`signoff` is the project's sign-off tool and is required: `make test` and `.ci/run` call `signoff run` on signoff/laisense.toml, of kind models, which holds every row of the specification, and on signoff/laisense_core.toml, of kind analog, which holds the drawn core's DRC, LVS and its own sense-deviation row. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdict reads `SIGNOFF OPEN`. The locked limits are in signoff/laisense.limits.toml and signoff/laisense_core.limits.toml, exact copies of the project's locked files. `signoff help` is the manual.
+
+Two faults are planted by the sign-off runs. tests/faults/clock_gate_polarity.patch gives the clock gate the wrong polarity of power-down, which the powerdown bench must catch, and tests/faults/layout_cascode_swap.patch wires one finger of the current cell array to the wrong unit, which LVS must catch.
 
 ## Pins
 
@@ -82,17 +109,18 @@ make test           # builds everything, runs the tests of the measurement code 
 | WORD[2:0] | out | Ones of BIT in each window of 8 cycles, saturated at 7 |
 | READY | out | High once the word is valid after power-down (after 4 windows) |
 
-After PD falls the bias and the amplifiers wake at once, and SUM, Cint and the comparator are released on the fourth clock edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after release (250, 450, 650 and 850 ns), and READY rises with the fourth word.
+After PD falls the bias and the amplifiers wake at once, and SUM, Cint and the comparator are released on the fourth clock edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after release (250, 450, 650 and 850 ns), and READY rises with the fourth word. BIT is retimed 2.6 to 4.8 ns after each rising edge of CLK, so each IDAC pulse lasts exactly one period.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit per block, and the top level laisense.spice |
+| layout/ | The Magic script that draws the core, and the script that plots it |
 | rtl/ | The decimator and its d_cosim wrapper |
-| benches/ | ngspice decks run by signoff, and the deck behind `make typ` |
-| tools/ | Python measurement code (channel figures, model equation, transfer error from block figures) |
-| tests/ | pytest tests of tools/, with their cases |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design notes and the design review |
+| benches/ | ngspice decks run by signoff, the records and crossings configuration, and the deck behind `make typ` |
+| tools/ | Python measurement code (channel and record figures, model equation, transfer error from block figures) and the sweeps behind `make corners`, `crossings` and `records` |
+| tests/ | pytest tests of tools/, with their cases and the planted faults |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| doc/ | Design notes, the design review, the corner, crossing and record runs, and the layout plot |
 | .ci/run | The CI script |

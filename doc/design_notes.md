@@ -74,10 +74,12 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The bench still takes 5.4 to 8.3 CPU minutes at tt and stands in signoff/pending. The XSPICE override was compared with the default on one 2.2 us run at tt: the bitstreams part after 35 cycles, as two runs of a delta-sigma loop at different time steps do, and both hold 33 ones in the 93 cycles compared. |
+| The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The bench then took 5.4 to 8.3 CPU minutes at tt. With the repaired blocks, `xtrtol=3` (below) and the extracted core it takes 22.8 to 23.6 CPU minutes a corner, and it stands in signoff/pending. The XSPICE override was compared with the default on one 2.2 us run at tt: the bitstreams part after 35 cycles, as two runs of a delta-sigma loop at different time steps do, and both hold 33 ones in the 93 cycles compared. |
 | The channel bench reported Cint as 7.27 pF where the integrator holds 8.04 pF. | Its replica MIM was drawn before the integrator's unit size was fixed. | The replica is the integrator's 16 units of 15.7 um. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
 | With `xtrtol=7` the retiming flip-flop missed one decision in the ninth cycle after each release at ss_cold, 2.4 ns after its input had settled, and the bench counted two late decisions. | The trapezoidal rule rang on the flip-flop's internal nodes at the loose truncation tolerance. The same 16-cycle deck captured the decision at the default tolerance, at `xtrtol=4` and at `xtrtol=3`. | `xtrtol=3` in the channel rig. It costs about a third more CPU time. A channel run at the default tolerance did not finish within signoff's 30 minutes at ss_cold. |
+| The mismatch bench reads a nominal transfer error of 0.52 %FS at tt on the extracted core, from a pulse charge of +15.7 fC (-5.0 fC on the schematic), and a leakage of -0.61 and +0.53 uA at ss_cold and ff_hot, while the channel's nominal error is 0.01 to 0.21 %FS. | Not found. The charge builds up evenly over the 32 test pulses, so it is no start-up transient. The bench holds SUM at VREF with a source, where the channel's SUM sits at the level that the integrator holds. | Open. The mismatch row is met (1.46 %FS, worst of 30), but the model must not take these block figures as they are. |
+| The mismatch bench read Cint as -28 mA of current once the two-stage integrator was in. | With PDS low the integrator's output stage was not held off, and the source that held VINT fed it. The reset switch that holds it off also shorts Cint. | Cint is read from a replica of its 16 MIM units, as in the channel bench. |
 | The sense bench took 230 s at tt once the real integrator loaded SUM, against 8 s in a plain ngspice run of the same deck. | signoff's ngspice start-up file sets `ngbehavior=hsa`, under which every point of a DC sweep here fell back to gmin stepping (75,000 Newton iterations against 1,100). The figures agree to five digits. | The sweep steps by 2 uA. The bench takes about 100 s. |
 
 ## Layout
