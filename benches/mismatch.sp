@@ -77,7 +77,7 @@ XREP15 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XREP16 crep 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 VCREP crep 0 pwl(0 0.8 {4*period} 0.8 {68*period} 0.9)
 
-.options klu
+.options klu method=gear
 .csparam plan_period={period}
 .csparam tran_stop={70*period}
 .csparam charge_from={4.5*period}
@@ -110,10 +110,16 @@ reset
 op
 
 * 64 cycles of alternating pulses, Iin = 0
+* The charge is the integral of SUM's current, whose spikes at the IDAC edges last well under
+* a nanosecond. With time steps of up to 0.5 ns the integral read +15.7 fC a pulse at tt on
+* the extracted core, +3.7 fC with steps of up to 0.1 ns, and +3.0 fC with steps of up to
+* 0.05 ns and a relative tolerance of 1e-5. Gear integration with steps of up to 0.1 ns reads
+* +2.9 fC, and it carried through a mismatch draw on which the trapezoidal rule stopped on
+* a time step too small (method=gear in the options above).
 alterparam iin_dc=0
 alterparam toggle=1
 reset
-tran 0.1n $&tran_stop 0 0.5n
+tran 0.02n $&tran_stop 0 0.1n
 meas tran charge integ i(vam) from=$&charge_from to=$&charge_to
 meas tran cint_current avg i(vcrep) from=$&cint_from to=$&cint_to
 let charge_held = charge

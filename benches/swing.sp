@@ -33,13 +33,16 @@ xtie 0 0 vddb vddb tiehi tielo sky130_fd_sc_hd__conb_1
 * sensed current
 * The 104 uA segment starts with VINT held on the low limit, so its first decisions are zeros,
 * and the 6 uA segment starts on the high limit, so its first decisions are ones. Each current
-* steps 0.6 cycle after a clock edge. The 0 uA segment is long enough for VINT to wind down
-* from VREF at IFLOOR / Cint per cycle.
+* steps 0.6 cycle after a clock edge. VINT winds down from VREF at IFLOOR / Cint per cycle in
+* the 0 uA segment, 14 mV a cycle with Cint at cap high, so it reaches the low limit from
+* VREF at 1.98 V within its 80 cycles. SUM drifts up meanwhile, as IFLOOR has no way out
+* once VINT sits on its limit, so the 104 uA segment gives 16 cycles to bring SUM back
+* before the zero and one decisions that it reads.
 .param edge_zero=14
-.param edge_top=54
-.param edge_over=58
-.param edge_bottom=72
-.param edge_end=77
+.param edge_top=94
+.param edge_over=110
+.param edge_bottom=128
+.param edge_end=136
 .param tzero={tedge + (edge_zero + 0.6)*period}
 .param ttop={tedge + (edge_top + 0.6)*period}
 .param tover={tedge + (edge_over + 0.6)*period}

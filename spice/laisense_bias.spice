@@ -41,16 +41,16 @@ XMC3 IBO IBIAS NC3 VSS sky130_fd_pr__nfet_01v8_lvt W=128 L=1.5 nf=2 as=37.1 ad=3
 * the sense node follows into the sense device's 100 kOhm and 2 pF, about 30 nA rms.
 XPDIV DIVTOP PDA VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 + $ power-down switch, about 300 Ohm against 180 kOhm
-XRVH DIVTOP VLH VSS sky130_fd_pr__res_high_po w=0.35 l=37.1
-+ $ 35 kOhm at 330 Ohm/sq, VLH = 0.81 VDD
-XRV0 VLH VREF VSS sky130_fd_pr__res_high_po w=0.35 l=63.6
-+ $ 60 kOhm
+XRVH DIVTOP VLH VSS sky130_fd_pr__res_high_po w=0.35 l=21.94
++ $ 20.7 kOhm at 330 Ohm/sq, VLH = 0.885 VDD puts the high limit's onset over 100 mV above VINT's excursion at 1.62 V
+XRV0 VLH VREF VSS sky130_fd_pr__res_high_po w=0.35 l=78.76
++ $ 74.3 kOhm
 XRV1 VREF VSREF VSS sky130_fd_pr__res_high_po w=0.35 l=26.5
 + $ 25 kOhm, VREF = 0.47 VDD
-XRV2 VSREF VLL VSS sky130_fd_pr__res_high_po w=0.35 l=38.2
-+ $ 36 kOhm, VSREF = 0.33 VDD
-XRVL VLL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25.4
-+ $ 24 kOhm, VLL = 0.135 VDD puts the low limit's onset over 100 mV below VINT's excursion
+XRV2 VSREF VLL VSS sky130_fd_pr__res_high_po w=0.35 l=54.06
++ $ 51 kOhm, VSREF = 0.33 VDD
+XRVL VLL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.54
++ $ 9 kOhm, VLL = 0.05 VDD puts the low limit's onset over 100 mV below VINT's excursion at 1.62 V
 XPFAST FASTTOP WAKEB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
 + $ powers a ten times stronger divider of the same ratio during the boost
 XRW0 FASTTOP FASTREF VSS sky130_fd_pr__res_high_po w=3.5 l=100.6

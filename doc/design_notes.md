@@ -47,12 +47,14 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The folding sources sat at the edge of saturation at ss_cold. | A plain diode set the PMOS cascode bias. | A triode device with a cascode replica sets it. |
 | The loop showed a right-half-plane pole with the real bias block. | The swing limit devices had their gates on VREF, and their overlap capacitance from VINT into the high-impedance VREF closed a positive loop through the non-inverting input. | The limit devices take their gates from the cascode bias lines, and the stability bench stops on a rising phase. |
 | Clamps from VINT to a rail either leaked or gave way, and a first limiter latched. | 0.1 V between the linear range and the limit, and an OTA able to drive 250 uA. | A small pair compares VINT with its own limits and starves the recycling diode on the outward side only, after a 2 uA dead zone. |
-| The high swing limit conducted from VINT 1.03 V at ss_cold and 1.10 V at tt, while VINT reached 1.12 to 1.24 V at 90 uA. It took 26 to 47 uA every cycle and SUM dipped 70 to 86 mV. | VLH and VLL came from a 5 uA string fed by IBO, which the bias block delivered 20 to 38% low. | VLH and VLL are taps of the VREF divider at 0.805 and 0.135 VDD, so they track VREF. The swing bench holds both onsets more than 100 mV outside VINT's excursion. |
+| The high swing limit conducted from VINT 1.03 V at ss_cold and 1.10 V at tt, while VINT reached 1.12 to 1.24 V at 90 uA. It took 26 to 47 uA every cycle and SUM dipped 70 to 86 mV. | VLH and VLL came from a 5 uA string fed by IBO, which the bias block delivered 20 to 38% low. | VLH and VLL are taps of the VREF divider, so they track VREF. The swing bench holds both onsets more than 100 mV outside VINT's excursion. |
 | SUM stepped 70 to 95 mV at every IDAC edge and settled in 11 ns. | A single-stage OTA carried Cint's ramp current through its own Gm (1.3 to 1.9 mS large-signal), and more Gm pushed its crossover past the non-dominant poles. | A two-stage OTA: the recycling folded cascode drives a class-A output stage with 1 pF of Miller compensation and a 1 kOhm zero resistor. |
 | After that, SUM still peaked 45 to 55 mV within 1 ns of each IDAC edge. | The IDAC edge is faster than the loop. | 3 pF of MIM from SUM to VSS. A load on VINT helped less. |
 | The folding sources sat 38 mV from triode at ss_cold. | The triode replica's drop was too small. | XPCR is 1 um wide instead of 1.5 um (67 mV of margin at ss_cold). |
 | The low swing limit rang at every comparator kick during wind-down (15 to 20 mV at ss_cold, 250 mV with IBO at 6 uA). | Two mirrors of a few uA, one with an 80 um gate, gave the limit pair a gain of about 128, so its loop crossed over above the mirror poles. | Each limit pair drives the output stage's input through one mirror (a low-Vt diode on the low side). The step response of benches/swing_step.sp shows no ringing. |
+| At ff, 85 C and 1.62 V, with Cint at cap low, both swing limits sat inside VINT's excursion (margins -1.8 and -11.7 mV), and at ss, -40 C, 1.62 V with res and cap low they stood 38 and 25 mV outside it (crossings, swing bench). | Taps at 0.805 and 0.135 VDD lose a fixed share of the margin as VDD falls, while VINT's excursion about VREF does not shrink with VDD and grows as Cint falls. | Taps at 0.885 and 0.05 VDD. At ff_hot with VDD at 1.62 V the margins read 127 and 119 mV. The swing bench's 0 uA hold grew from 40 to 80 cycles, since VINT did not reach the low limit at ff with cap high within 40. |
 | The low limit lost its hold in deep overload, and VINT fell to 3 to 60 mV at ss_cold. | SUM drifts far above VREF, and the first stage then pushes about 160 uA into the output stage's input. | The low limit's mirror reaches 260 uA. |
+| In the channel's overload steps VINT runs past its limits towards the rails: at tt to 4 mV with Iin at 0 and to 1.80 V with Iin at 120 uA (61 mV and 1.80 V with the earlier taps at 0.805 and 0.135 VDD). | Once VINT sits on a limit, SUM drifts (IFLOOR has no way out below the range, about 340 mV), and the first stage then drives the output stage's input harder than the limit mirrors can pull back. | Open. Recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA at every corner (make records). The swing_step bench follows each step to 50 uA for 30 cycles. |
 | A deck read comparator decisions as raw BIT voltages. | ngspice takes `>` in a `.control` line as output redirection. | `gt` and `lt` in comparisons. |
 
 ## Comparator and clocking
@@ -78,7 +80,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The channel bench reported Cint as 7.27 pF where the integrator holds 8.04 pF. | Its replica MIM was drawn before the integrator's unit size was fixed. | The replica is the integrator's 16 units of 15.7 um. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
 | With `xtrtol=7` the retiming flip-flop missed one decision in the ninth cycle after each release at ss_cold, 2.4 ns after its input had settled, and the bench counted two late decisions. | The trapezoidal rule rang on the flip-flop's internal nodes at the loose truncation tolerance. The same 16-cycle deck captured the decision at the default tolerance, at `xtrtol=4` and at `xtrtol=3`. | `xtrtol=3` in the channel rig. It costs about a third more CPU time. A channel run at the default tolerance did not finish within signoff's 30 minutes at ss_cold. |
-| The mismatch bench reads a nominal transfer error of 0.52 %FS at tt on the extracted core, from a pulse charge of +15.7 fC (-5.0 fC on the schematic), and a leakage of -0.61 and +0.53 uA at ss_cold and ff_hot, while the channel's nominal error is 0.01 to 0.21 %FS. | Not found. The charge builds up evenly over the 32 test pulses, so it is no start-up transient. The bench holds SUM at VREF with a source, where the channel's SUM sits at the level that the integrator holds. | Open. The mismatch row is met (1.46 %FS, worst of 30), but the model must not take these block figures as they are. |
+| The mismatch bench read a nominal transfer error of 0.52 %FS at tt on the extracted core, from a pulse charge of +15.7 fC a pulse (-5.0 fC on the schematic), while the channel's nominal error is 0.01 %FS. | The charge is the integral of SUM's current, whose spikes at the IDAC edges last well under a nanosecond, and the transient took steps of up to 0.5 ns. The same deck read +3.7 fC with steps of up to 0.1 ns, and +3.0 fC with 0.05 ns and a relative tolerance of 1e-5 (scratch runs of the deck at tt). | The pulse transient takes steps of up to 0.1 ns. The nominal error at tt now reads 0.11 %FS on the extracted core. At ss_cold and ff_hot the deck still reads 0.75 and 0.65 %FS on the schematic against the channel's 0.07 and 0.23, from a leakage figure of about -0.6 and +0.5 uA that the channel does not show; the bench holds SUM at VREF with a source, where the channel's SUM sits where the integrator holds it. Open for the model, which takes these figures at every corner. |
+| One mismatch draw of 30 (sample 21, schematic, tt) stopped with a time step too small at node dac0 once the pulse transient's steps were capped at 0.1 ns. | The trapezoidal rule, on that draw's switching edges. | The mismatch deck integrates with Gear, which carried through that draw (scratch run of its deck) and reads +2.9 fC a pulse on the nominal extracted core against 3.0 fC at the tightest tolerances. |
 | The mismatch bench read Cint as -28 mA of current once the two-stage integrator was in. | With PDS low the integrator's output stage was not held off, and the source that held VINT fed it. The reset switch that holds it off also shorts Cint. | Cint is read from a replica of its 16 MIM units, as in the channel bench. |
 | The sense bench took 230 s at tt once the real integrator loaded SUM, against 8 s in a plain ngspice run of the same deck. | signoff's ngspice start-up file sets `ngbehavior=hsa`, under which every point of a DC sweep here fell back to gmin stepping (75,000 Newton iterations against 1,100). The figures agree to five digits. | The sweep steps by 2 uA. The bench takes about 100 s. |
 
