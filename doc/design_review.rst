@@ -217,3 +217,28 @@ so, and its figure stands in ``signoff/pending``.
        clamp and the limiter act only in overload, and their step responses in doc/records.md
        show no ringing.
      - ``stab_dump`` at every corner; ``make records``
+   * - 25
+     - At the crossings of the ranges (make crossings) the swing limits sat inside VINT's
+       excursion at ff, 85 C and 1.62 V with R and C low (-1.8 and -11.7 mV), and stood only
+       38 and 25 mV outside it at ss, -40 C and 1.62 V with R and C low. VINT's excursion
+       about VREF does not shrink with VDD and grows as Cint falls, while the taps at 0.805
+       and 0.135 VDD close in on it as VDD falls. At ff, 1.98 V with R and C high the swing
+       bench stopped, as its 40-cycle hold at 0 uA was too short for VINT to reach the low
+       limit.
+     - costs transfer error at low supply
+     - The taps sit at 0.885 and 0.05 VDD. The limits stand 120 to 382 mV outside VINT's
+       excursion at the four crossings. The swing bench holds 0 uA for 80 cycles. In the
+       channel's overload steps VINT still runs past the limits towards the rails, and
+       recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA.
+     - ``swing`` in ``make crossings`` and at every corner; ``make records``; the crossings
+       stand in ``signoff/pending`` until their corners join the locked ones
+   * - 26
+     - The mismatch bench read a nominal transfer error of 0.52 %FS at tt on the extracted
+       core, from a pulse charge of +15.7 fC, while the channel's nominal error is 0.01 %FS.
+     - mismatch figure biased by the bench
+     - The charge integral of SUM's current needs time steps of 0.1 ns or less at the IDAC
+       edges; the deck took up to 0.5 ns. It now takes 0.1 ns with Gear integration (+2.9
+       fC, against 3.0 fC at the tightest tolerances tried), and reads 0.08 %FS nominal at tt.
+       At ss_cold and ff_hot the block figures still read 0.74 and 0.66 %FS against the
+       channel's 0.09 and 0.18, through a leakage figure that the channel does not show.
+     - ``mismatch`` at every corner and with 30 samples at tt

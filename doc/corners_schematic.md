@@ -13,36 +13,36 @@ Command: `signoff sim signoff/laisense.toml channel --corner tt --out OUT --sche
 | wake_cold_ns | 445 | 445 | 445 |
 | wake_warm_ns | 445 | 445 | 445 |
 | wake_ns | 445 | 445 | 445 |
-| transfer_error_pct | 0.0132 | 0.0842 | 0.2282 |
-| word_error_lsb | 0.076 | 0.0953 | 0.1541 |
-| idd_active_ua | 767.63 | 736.82 | 777.03 |
+| transfer_error_pct | 0.02 | 0.0729 | 0.1895 |
+| word_error_lsb | 0.076 | 0.0808 | 0.0959 |
+| idd_active_ua | 767.82 | 737.52 | 778.09 |
 | sense_level_v | 0.5994 | 0.5301 | 0.6675 |
-| sense_wake_min_v | 0.5653 | 0.4684 | 0.6429 |
+| sense_wake_min_v | 0.5625 | 0.4668 | 0.6389 |
 | ibias_pin_v | 0.6197 | 0.673 | 0.5751 |
 | cint_pf | 8.0389 | 9.0711 | 7.0691 |
 | late_decisions | 0 | 0 | 0 |
-| retime_margin_ns | 1.711 | 1.852 | 1.194 |
-| sum_step_mv | 18.55 | 15.9 | 25.35 |
-| CPU time of the run, s | 1048 | 1058 | 1071 |
+| retime_margin_ns | 1.705 | 1.962 | 1.19 |
+| sum_step_mv | 18.62 | 15.93 | 25.32 |
+| CPU time of the run, s | 1182 | 1186 | 1204 |
 
 - tt: row function_typ, met on the schematic: 0.076 LSB (at most 0.5) at tt
 - tt: row function, met on the schematic: 0.076 LSB (at most 0.5) at tt
-- tt: row transfer_error, met on the schematic: 0.0132 %FS (at most 2.5) at tt
+- tt: row transfer_error, met on the schematic: 0.02 %FS (at most 2.5) at tt
 - tt: row wakeup, met on the schematic: 445 ns (at most 1000) at tt
 - tt: row wakeup_stretch, missed on the schematic: 445 ns (at most 400) at tt
-- tt: row active_current, met on the schematic: 767.63 uA (at most 850) at tt
-- ss_cold: row function_typ, met on the schematic: 0.0953 LSB (at most 0.5) at ss_cold
-- ss_cold: row function, met on the schematic: 0.0953 LSB (at most 0.5) at ss_cold
-- ss_cold: row transfer_error, met on the schematic: 0.0842 %FS (at most 2.5) at ss_cold
+- tt: row active_current, met on the schematic: 767.82 uA (at most 850) at tt
+- ss_cold: row function_typ, met on the schematic: 0.0808 LSB (at most 0.5) at ss_cold
+- ss_cold: row function, met on the schematic: 0.0808 LSB (at most 0.5) at ss_cold
+- ss_cold: row transfer_error, met on the schematic: 0.0729 %FS (at most 2.5) at ss_cold
 - ss_cold: row wakeup, met on the schematic: 445 ns (at most 1000) at ss_cold
 - ss_cold: row wakeup_stretch, missed on the schematic: 445 ns (at most 400) at ss_cold
-- ss_cold: row active_current, met on the schematic: 736.82 uA (at most 850) at ss_cold
-- ff_hot: row function_typ, met on the schematic: 0.1541 LSB (at most 0.5) at ff_hot
-- ff_hot: row function, met on the schematic: 0.1541 LSB (at most 0.5) at ff_hot
-- ff_hot: row transfer_error, met on the schematic: 0.2282 %FS (at most 2.5) at ff_hot
+- ss_cold: row active_current, met on the schematic: 737.52 uA (at most 850) at ss_cold
+- ff_hot: row function_typ, met on the schematic: 0.0959 LSB (at most 0.5) at ff_hot
+- ff_hot: row function, met on the schematic: 0.0959 LSB (at most 0.5) at ff_hot
+- ff_hot: row transfer_error, met on the schematic: 0.1895 %FS (at most 2.5) at ff_hot
 - ff_hot: row wakeup, met on the schematic: 445 ns (at most 1000) at ff_hot
 - ff_hot: row wakeup_stretch, missed on the schematic: 445 ns (at most 400) at ff_hot
-- ff_hot: row active_current, met on the schematic: 777.03 uA (at most 850) at ff_hot
+- ff_hot: row active_current, met on the schematic: 778.09 uA (at most 850) at ff_hot
 
 ## mismatch
 
@@ -50,14 +50,14 @@ Command: `signoff sim signoff/laisense.toml mismatch --corner tt --out OUT --sam
 
 | Figure | tt | ss_cold | ff_hot | tt mismatch |
 |---|---|---|---|---|
-| charge | -8.7805e-11 | -8.8538e-11 | -8.7463e-11 | -8.9508e-11..-8.6944e-11(sigma 5.83e-13) |
+| charge | -8.8019e-11 | -8.9052e-11 | -8.7203e-11 | -8.9591e-11..-8.6938e-11(sigma 5.75e-13) |
 | cint_current | -5.0245e-07 | -5.6696e-07 | -4.4183e-07 | -5.0253e-07..-5.0239e-07(sigma 3e-11) |
 | block_idac_ua | 99.986 | 99.806 | 100.19 | 98.742..101.17(sigma 0.577) |
 | block_ifloor_ua | 5.0037 | 5.1232 | 4.856 | 4.8818..5.086(sigma 0.0471) |
-| transfer_error_pct | 0.1659 | 0.7167 | 0.6332 | 0.0565..1.3512(sigma 0.342) |
-| CPU time of the run, s | 10 | 11 | 9 | 446 |
+| transfer_error_pct | 0.062 | 0.7443 | 0.6514 | 0.0598..1.4399(sigma 0.351) |
+| CPU time of the run, s | 34 | 32 | 37 | 1286 |
 
-- tt_30_samples: row transfer_error_mismatch, met on the schematic: 1.3512 %FS (at most 2.5) at tt sample 22; 30 values from 0.0565 to 1.3512
+- tt_30_samples: row transfer_error_mismatch, met on the schematic: 1.4399 %FS (at most 2.5) at tt sample 22; 30 values from 0.0598 to 1.4399
 
 ## sense
 
@@ -69,7 +69,7 @@ Command: `signoff sim signoff/laisense.toml sense --corner tt --out OUT --schema
 | sense_min | 0.59858 | 0.52929 | 0.66674 |
 | sense_level_v | 0.59936..0.59936 | 0.53015..0.53015 | 0.66746..0.66746 |
 | deviation_mv | 3.183 | 3.5013 | 2.981 |
-| CPU time of the run, s | 29 | 41 | 31 |
+| CPU time of the run, s | 49 | 47 | 45 |
 
 - tt: row sense_deviation, met on the schematic: 3.183 mV (at most 15) at tt
 - ss_cold: row sense_deviation, met on the schematic: 3.5013 mV (at most 15) at ss_cold
@@ -81,16 +81,16 @@ Command: `signoff sim signoff/laisense.toml noise --corner tt --out OUT --schema
 
 | Figure | tt temp=27 | tt temp=85 | ss_cold temp=27 | ss_cold temp=85 | ff_hot temp=27 | ff_hot temp=85 |
 |---|---|---|---|---|---|---|
-| in_rms_na | 31.137 | 31.368 | 30.062 | 30.297 | 32.189 | 32.43 |
+| in_rms_na | 31.137 | 31.369 | 30.062 | 30.297 | 32.19 | 32.43 |
 | filter_resistor_na | 15.88 | 15.732 | 15.639 | 15.489 | 15.969 | 15.825 |
-| CPU time of the run, s | 4 |  | 4 |  | 4 |  |
+| CPU time of the run, s | 6 |  | 6 |  | 6 |  |
 
-- tt: row noise, met on the schematic: 31.3684 nA (at most 40) at tt temp=85; 2 values from 31.137 to 31.368
-- tt: row noise_stretch, missed on the schematic: 31.3684 nA (at most 25) at tt temp=85; 2 values from 31.137 to 31.368, 2 outside
-- ss_cold: row noise, met on the schematic: 30.2973 nA (at most 40) at ss_cold temp=85; 2 values from 30.062 to 30.297
-- ss_cold: row noise_stretch, missed on the schematic: 30.2973 nA (at most 25) at ss_cold temp=85; 2 values from 30.062 to 30.297, 2 outside
-- ff_hot: row noise, met on the schematic: 32.4298 nA (at most 40) at ff_hot temp=85; 2 values from 32.189 to 32.43
-- ff_hot: row noise_stretch, missed on the schematic: 32.4298 nA (at most 25) at ff_hot temp=85; 2 values from 32.189 to 32.43, 2 outside
+- tt: row noise, met on the schematic: 31.3686 nA (at most 40) at tt temp=85; 2 values from 31.137 to 31.369
+- tt: row noise_stretch, missed on the schematic: 31.3686 nA (at most 25) at tt temp=85; 2 values from 31.137 to 31.369, 2 outside
+- ss_cold: row noise, met on the schematic: 30.2975 nA (at most 40) at ss_cold temp=85; 2 values from 30.062 to 30.297
+- ss_cold: row noise_stretch, missed on the schematic: 30.2975 nA (at most 25) at ss_cold temp=85; 2 values from 30.062 to 30.297, 2 outside
+- ff_hot: row noise, met on the schematic: 32.43 nA (at most 40) at ff_hot temp=85; 2 values from 32.19 to 32.43
+- ff_hot: row noise_stretch, missed on the schematic: 32.43 nA (at most 25) at ff_hot temp=85; 2 values from 32.19 to 32.43, 2 outside
 
 ## powerdown
 
@@ -103,7 +103,7 @@ Command: `signoff sim signoff/laisense.toml powerdown --corner tt --out OUT --sc
 | vsense | 1.1196 | 0.90039 | 1.3303 |
 | idd_ua | 0.5383 | 0.537 | 1.2695 |
 | sense_pd_v | 1.1196 | 0.90039 | 1.3303 |
-| CPU time of the run, s | 23 | 24 | 35 |
+| CPU time of the run, s | 40 | 41 | 42 |
 
 - tt: row powerdown_current, met on the schematic: 0.5383 uA (at most 2) at tt
 - ss_cold: row powerdown_current, met on the schematic: 0.537 uA (at most 2) at ss_cold
@@ -115,39 +115,39 @@ Command: `signoff sim signoff/laisense.toml stab_int --corner tt --out OUT --sch
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| idd_int_ua_iin_0 | 476.34 | 466.47 | 481.06 |
+| idd_int_ua_iin_0 | 476.79 | 467.02 | 481.47 |
 | sum_v_iin_0 | 0.85387 | 0.76833 | 0.9391 |
 | vint_v_iin_0 | 0.85387 | 0.76833 | 0.9391 |
-| ugf | 1.648e+08..1.9035e+08 | 2.0171e+08..2.4946e+08 | 1.4782e+08..1.6336e+08 |
-| phase_ugf | -116.62..-111.21 | -114.12..-112.72 | -121.13..-114.83 |
-| gain_1k | 75.593..75.747 | 80.243..80.561 | 66.152..66.193 |
-| pm_iin_0 | 68.788 | 67.195 | 65.175 |
-| ugf_mhz_iin_0 | 190.35 | 249.46 | 163.36 |
-| gain_1k_db_iin_0 | 75.747 | 80.561 | 66.193 |
-| idd_int_ua_iin_20u | 476.34 | 466.48 | 481.06 |
+| ugf | 1.6481e+08..1.9037e+08 | 2.0173e+08..2.4951e+08 | 1.4781e+08..1.6336e+08 |
+| phase_ugf | -116.6..-111.2 | -114.11..-112.72 | -121.11..-114.8 |
+| gain_1k | 75.593..75.747 | 80.243..80.561 | 66.153..66.194 |
+| pm_iin_0 | 68.803 | 67.197 | 65.198 |
+| ugf_mhz_iin_0 | 190.37 | 249.51 | 163.36 |
+| gain_1k_db_iin_0 | 75.747 | 80.561 | 66.194 |
+| idd_int_ua_iin_20u | 476.79 | 467.02 | 481.48 |
 | sum_v_iin_20u | 0.85387 | 0.76833 | 0.93909 |
 | vint_v_iin_20u | 0.85387 | 0.76833 | 0.93909 |
-| pm_iin_20u | 68.052 | 67.278 | 64.253 |
-| ugf_mhz_iin_20u | 185.61 | 240.36 | 160.59 |
-| gain_1k_db_iin_20u | 75.716 | 80.486 | 66.19 |
-| idd_int_ua_iin_50u | 476.35 | 466.48 | 481.07 |
+| pm_iin_20u | 68.068 | 67.281 | 64.276 |
+| ugf_mhz_iin_20u | 185.62 | 240.4 | 160.59 |
+| gain_1k_db_iin_20u | 75.716 | 80.486 | 66.191 |
+| idd_int_ua_iin_50u | 476.8 | 467.02 | 481.48 |
 | sum_v_iin_50u | 0.85387 | 0.76833 | 0.93908 |
 | vint_v_iin_50u | 0.85387 | 0.76833 | 0.93908 |
-| pm_iin_50u | 66.667 | 67.137 | 62.569 |
-| ugf_mhz_iin_50u | 178.04 | 226.17 | 156.1 |
-| gain_1k_db_iin_50u | 75.677 | 80.403 | 66.184 |
-| idd_int_ua_iin_100u | 476.36 | 466.49 | 481.08 |
+| pm_iin_50u | 66.684 | 67.142 | 62.592 |
+| ugf_mhz_iin_50u | 178.05 | 226.21 | 156.09 |
+| gain_1k_db_iin_50u | 75.677 | 80.403 | 66.185 |
+| idd_int_ua_iin_100u | 476.81 | 467.03 | 481.49 |
 | sum_v_iin_100u | 0.85386 | 0.76832 | 0.93907 |
 | vint_v_iin_100u | 0.85386 | 0.76832 | 0.93907 |
-| pm_iin_100u | 63.381 | 65.885 | 58.865 |
-| ugf_mhz_iin_100u | 164.8 | 201.71 | 147.82 |
-| gain_1k_db_iin_100u | 75.593 | 80.243 | 66.152 |
-| pm_deg | 63.381 | 65.885 | 58.865 |
-| CPU time of the run, s | 12 | 16 | 13 |
+| pm_iin_100u | 63.398 | 65.894 | 58.888 |
+| ugf_mhz_iin_100u | 164.81 | 201.73 | 147.81 |
+| gain_1k_db_iin_100u | 75.593 | 80.243 | 66.153 |
+| pm_deg | 63.398 | 65.894 | 58.888 |
+| CPU time of the run, s | 15 | 13 | 12 |
 
-- tt: row pm_integrator, met on the schematic: 63.381 deg (at least 55) at tt
-- ss_cold: row pm_integrator, met on the schematic: 65.8846 deg (at least 55) at ss_cold
-- ff_hot: row pm_integrator, met on the schematic: 58.8655 deg (at least 55) at ff_hot
+- tt: row pm_integrator, met on the schematic: 63.3985 deg (at least 55) at tt
+- ss_cold: row pm_integrator, met on the schematic: 65.8944 deg (at least 55) at ss_cold
+- ff_hot: row pm_integrator, met on the schematic: 58.8883 deg (at least 55) at ff_hot
 
 ## stab_rgc
 
@@ -174,7 +174,7 @@ Command: `signoff sim signoff/laisense.toml stab_rgc --corner tt --out OUT --sch
 | ugf_mhz_iin_100u | 3.4449 | 3.4522 | 3.6095 |
 | gain_1k_db_iin_100u | 30.023 | 27.828 | 31.625 |
 | pm_deg | 69.93 | 69.676 | 68.606 |
-| CPU time of the run, s | 14 | 18 | 14 |
+| CPU time of the run, s | 20 | 16 | 16 |
 
 - tt: row pm_input, met on the schematic: 69.9303 deg (at least 55) at tt
 - ss_cold: row pm_input, met on the schematic: 69.6757 deg (at least 55) at ss_cold
@@ -190,7 +190,7 @@ Command: `signoff sim signoff/laisense.toml bias --corner tt --out OUT --schemat
 | ibo_ua | 10.007 | 9.9901 | 10.021 |
 | idac_ua | 99.987 | 99.806 | 100.19 |
 | sum_v | 0.85386 | 0.76832 | 0.93907 |
-| CPU time of the run, s | 5 | 6 | 5 |
+| CPU time of the run, s | 5 | 5 | 5 |
 
 ## supply
 
@@ -198,11 +198,11 @@ Command: `signoff sim signoff/laisense.toml supply --corner tt --out OUT --schem
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply_ua_per_v_100k | 3.2863..3.2864 | 4.3623..4.3623 | 3.1719..3.1719 |
-| supply_ua_per_v_1meg | 6.4191..6.4192 | 14.986..14.986 | 5.4305..5.4305 |
-| supply_ua_per_v_2meg5 | 3.5503..3.5503 | 9.8433..9.8433 | 2.7645..2.7645 |
-| supply_ua_per_v | 6.4192 | 14.986 | 5.4305 |
-| CPU time of the run, s | 5 | 6 | 5 |
+| supply_ua_per_v_100k | 3.2867..3.2867 | 4.3628..4.3628 | 3.1722..3.1722 |
+| supply_ua_per_v_1meg | 6.412..6.412 | 14.981..14.981 | 5.4226..5.4227 |
+| supply_ua_per_v_2meg5 | 3.5227..3.5227 | 9.8342..9.8342 | 2.7221..2.7221 |
+| supply_ua_per_v | 6.412 | 14.981 | 5.4226 |
+| CPU time of the run, s | 6 | 5 | 6 |
 
 ## idac_wake
 
@@ -211,20 +211,20 @@ Command: `signoff sim signoff/laisense.toml idac_wake --corner tt --out OUT --sc
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | idac_final | 9.9967e-05 | 9.9736e-05 | 0.00010036 |
-| release_sum | 2.0626e-07 | 2.0701e-07 | 2.0605e-07 |
+| release_sum | 2.0628e-07 | 2.0706e-07 | 2.0606e-07 |
 | sum_high | 0.85464 | 0.76878 | 0.94035 |
-| sum_low | 0.84568 | 0.75381 | 0.93016 |
+| sum_low | 0.84564 | 0.75397 | 0.93003 |
 | vref_level | 0.85391 | 0.76832 | 0.93934 |
-| sum_excursion_mv | 8.2315 | 14.514 | 9.1842 |
-| pgate_release | 0.56485 | 0.29026 | 0.82866 |
-| pgate_final | 0.57149 | 0.29456 | 0.84026 |
-| cycle_mean | 5.6147e-05..0.00035094 | 2.7634e-05..0.0002239 | 4.0329e-05..0.00041439 |
+| sum_excursion_mv | 8.2747 | 14.357 | 9.3106 |
+| pgate_release | 0.56486 | 0.29029 | 0.82866 |
+| pgate_final | 0.5715 | 0.29456 | 0.84026 |
+| cycle_mean | 5.6147e-05..0.00023921 | 2.723e-05..0.00013671 | 4.0359e-05..0.00028201 |
 | idac_settle_ns | 475 | 750 | 725 |
 | idac_final_ua | 99.967 | 99.736 | 100.36 |
-| idac_error_400ns_pct | 0.50631 | 0.33076 | 1.7588 |
-| pgate_release_mv | -6.6466 | -4.301 | -11.608 |
-| sum_release_ns | 96.255 | 97.007 | 96.047 |
-| CPU time of the run, s | 166 | 180 | 158 |
+| idac_error_400ns_pct | 0.5066 | 0.33595 | 1.7588 |
+| pgate_release_mv | -6.6348 | -4.2727 | -11.607 |
+| sum_release_ns | 96.275 | 97.06 | 96.06 |
+| CPU time of the run, s | 202 | 223 | 198 |
 
 ## stab_dump
 
@@ -247,7 +247,7 @@ Command: `signoff sim signoff/laisense.toml stab_dump --corner tt --out OUT --sc
 | gain_1k_db_state_1 | 38.717 | 31.183 | 39.361 |
 | pm_deg | 84.937 | 86.225 | 84.907 |
 | ugf_mhz | 6.8551 | 7.6997 | 6.3087 |
-| CPU time of the run, s | 7 | 8 | 7 |
+| CPU time of the run, s | 7 | 7 | 6 |
 
 ## swing
 
@@ -255,15 +255,15 @@ Command: `signoff sim signoff/laisense.toml swing --corner tt --out OUT --schema
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vint_max_v | 1.2389 | 1.1261 | 1.3683 |
-| vint_min_v | 0.47432 | 0.41149 | 0.51776 |
-| limit_high_v | 1.3882 | 1.2599 | 1.4921 |
-| limit_low_v | 0.33543 | 0.28589 | 0.38239 |
-| margin_high_mv | 149.27 | 133.76 | 123.73 |
-| margin_low_mv | 138.89 | 125.6 | 135.37 |
-| sum_step_mv | 16.952 | 15.438 | 21.844 |
-| sum_settled_mv | 9.2102 | 8.1624 | 11.028 |
-| CPU time of the run, s | 183 | 209 | 173 |
+| vint_max_v | 1.2343 | 1.1251 | 1.3633 |
+| vint_min_v | 0.47388 | 0.41416 | 0.52092 |
+| limit_high_v | 1.5287 | 1.3851 | 1.6463 |
+| limit_low_v | 0.18805 | 0.15252 | 0.22369 |
+| margin_high_mv | 294.36 | 259.96 | 283.09 |
+| margin_low_mv | 285.83 | 261.64 | 297.23 |
+| sum_step_mv | 17.048 | 15.042 | 21.873 |
+| sum_settled_mv | 9.2248 | 8.1585 | 11.054 |
+| CPU time of the run, s | 330 | 394 | 338 |
 
 ## Failures
 

@@ -80,7 +80,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The channel bench reported Cint as 7.27 pF where the integrator holds 8.04 pF. | Its replica MIM was drawn before the integrator's unit size was fixed. | The replica is the integrator's 16 units of 15.7 um. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
 | With `xtrtol=7` the retiming flip-flop missed one decision in the ninth cycle after each release at ss_cold, 2.4 ns after its input had settled, and the bench counted two late decisions. | The trapezoidal rule rang on the flip-flop's internal nodes at the loose truncation tolerance. The same 16-cycle deck captured the decision at the default tolerance, at `xtrtol=4` and at `xtrtol=3`. | `xtrtol=3` in the channel rig. It costs about a third more CPU time. A channel run at the default tolerance did not finish within signoff's 30 minutes at ss_cold. |
-| The mismatch bench read a nominal transfer error of 0.52 %FS at tt on the extracted core, from a pulse charge of +15.7 fC a pulse (-5.0 fC on the schematic), while the channel's nominal error is 0.01 %FS. | The charge is the integral of SUM's current, whose spikes at the IDAC edges last well under a nanosecond, and the transient took steps of up to 0.5 ns. The same deck read +3.7 fC with steps of up to 0.1 ns, and +3.0 fC with 0.05 ns and a relative tolerance of 1e-5 (scratch runs of the deck at tt). | The pulse transient takes steps of up to 0.1 ns. The nominal error at tt now reads 0.11 %FS on the extracted core. At ss_cold and ff_hot the deck still reads 0.75 and 0.65 %FS on the schematic against the channel's 0.07 and 0.23, from a leakage figure of about -0.6 and +0.5 uA that the channel does not show; the bench holds SUM at VREF with a source, where the channel's SUM sits where the integrator holds it. Open for the model, which takes these figures at every corner. |
+| The mismatch bench read a nominal transfer error of 0.52 %FS at tt on the extracted core, from a pulse charge of +15.7 fC a pulse (-5.0 fC on the schematic), while the channel's nominal error is 0.01 %FS. | The charge is the integral of SUM's current, whose spikes at the IDAC edges last well under a nanosecond, and the transient took steps of up to 0.5 ns. The same deck read +3.7 fC with steps of up to 0.1 ns, and +3.0 fC with 0.05 ns and a relative tolerance of 1e-5 (scratch runs of the deck at tt). | The pulse transient takes steps of up to 0.1 ns. The nominal error at tt now reads 0.08 %FS on the extracted core (make corners). At ss_cold and ff_hot the deck still reads 0.74 and 0.66 %FS on the extracted core against the channel's 0.09 and 0.18, from a leakage figure of about -0.6 and +0.5 uA that the channel does not show; the bench holds SUM at VREF with a source, where the channel's SUM sits where the integrator holds it. Open for the model, which takes these figures at every corner. |
 | One mismatch draw of 30 (sample 21, schematic, tt) stopped with a time step too small at node dac0 once the pulse transient's steps were capped at 0.1 ns. | The trapezoidal rule, on that draw's switching edges. | The mismatch deck integrates with Gear, which carried through that draw (scratch run of its deck) and reads +2.9 fC a pulse on the nominal extracted core against 3.0 fC at the tightest tolerances. |
 | The mismatch bench read Cint as -28 mA of current once the two-stage integrator was in. | With PDS low the integrator's output stage was not held off, and the source that held VINT fed it. The reset switch that holds it off also shorts Cint. | Cint is read from a replica of its 16 MIM units, as in the channel bench. |
 | The sense bench took 230 s at tt once the real integrator loaded SUM, against 8 s in a plain ngspice run of the same deck. | signoff's ngspice start-up file sets `ngbehavior=hsa`, under which every point of a DC sweep here fell back to gmin stepping (75,000 Newton iterations against 1,100). The figures agree to five digits. | The sweep steps by 2 uA. The bench takes about 100 s. |
