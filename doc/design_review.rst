@@ -150,14 +150,16 @@ so, and its figure stands in ``signoff/pending``.
      - bias accuracy
      - Sinks of whole input units at the diode's L: IBP and IBO are 10.0 uA within 0.3% at
        every corner. The blocks biased from them now draw their design currents, so the active
-       current rose to 761 uA at tt (limit 850).
+       current rose to 762 uA at tt (limit 850).
      - ``bias`` at every corner
    * - 17
      - The high swing limit conducted from VINT 1.03 to 1.10 V while VINT reached 1.12 to 1.24
        V at 90 uA, so the limiter took 26 to 47 uA every cycle and SUM dipped 70 to 86 mV.
      - costs transfer error
-     - VLH and VLL are taps of the VREF divider (0.805 and 0.135 VDD), so they track VREF. Both
-       onsets stay 125 to 152 mV outside VINT's excursion over the conversion range.
+     - VLH and VLL are taps of the VREF divider, so they track VREF. At 0.805 and 0.135 VDD
+       both onsets stood 125 to 152 mV outside VINT's excursion at the three corners; at 0.885
+       and 0.05 VDD, after the crossings (row 25), they stand 259 to 301 mV outside it on the
+       extracted core.
      - ``swing`` (margin_high_mv, margin_low_mv) at every corner
    * - 18
      - The OTA's output mirror was in triode by 13 to 27 mV at 105 to 113 uA, its large-signal

@@ -24,15 +24,15 @@ Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 
 
 | Figure | Limit | Schematic tt / ss_cold / ff_hot | Extracted tt / ss_cold / ff_hot | Margin | Bench |
 |---|---|---|---|---|---|
-| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.076 / 0.095 / 0.154 | 0.099 / 0.096 / 0.044 | 0.40 LSB | channel |
-| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.013 / 0.084 / 0.228 | 0.009 / 0.082 / 0.214 | 2.29 %FS | channel |
-| Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.35 | 1.46 | 1.04 %FS | mismatch (block figures and the model equation) |
+| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.076 / 0.081 / 0.096 | 0.099 / 0.096 / 0.044 | 0.40 LSB | channel |
+| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.020 / 0.073 / 0.190 | 0.036 / 0.091 / 0.184 | 2.32 %FS | channel |
+| Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.44 | 1.13 | 1.37 %FS | mismatch (block figures and the model equation) |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.18 / 3.50 / 2.98 | 3.11 / 3.76 / 2.78 | 11.2 mV | sense; core_sense in signoff/laisense_core.toml |
 | Input-referred noise, 10 kHz to 2.5 MHz, tt at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.1, 31.4 | 31.0, 31.3 | 8.7 nA (stretch missed by 6.3) | noise |
 | Wake-up, worse of a cold release and a release after 1 us of PD | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
 | Power-down supply current at ff_hot, sensed current excluded | at most 2 uA | 1.27 | 1.29 | 0.71 uA | powerdown |
-| Active supply current at tt, sensed current excluded | at most 850 uA | 768 | 761 | 89 uA | channel |
-| Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 63.4 / 65.9 / 58.9 | 63.3 / 66.0 / 58.8 | 3.8 deg | stab_int |
+| Active supply current at tt, sensed current excluded | at most 850 uA | 768 | 762 | 88 uA | channel |
+| Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 63.4 / 65.9 / 58.9 | 63.4 / 66.0 / 58.8 | 3.8 deg | stab_int |
 | Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 69.9 / 69.7 / 68.6 | 71.2 / 71.8 / 70.0 | 15.0 deg | stab_rgc |
 | Model agreement | at most 0.5 %FS | | | | model, not built yet |
 
@@ -41,23 +41,25 @@ The figures below have no locked row. They are the design's own aims, printed by
 | Figure | Aim | Extracted tt / ss_cold / ff_hot | Bench |
 |---|---|---|---|
 | Decisions that reach BIT a cycle late | 0 | 0 / 0 / 0 | channel (late_decisions) |
-| Margin of the retiming clock over the comparator's latch | at least 1 ns | 1.71 / 1.88 / 1.19 ns | channel (retime_margin_ns) |
+| Margin of the retiming clock over the comparator's latch | at least 1 ns | 1.68 / 1.90 / 1.18 ns | channel (retime_margin_ns) |
 | Largest step of SUM within a cycle | at most 30 mV | 18.3 / 16.0 / 24.5 mV | channel (sum_step_mv) |
-| Swing limits outside VINT's excursion, high and low | at least 100 mV | 152 and 141 / 129 and 125 / 129 and 132 mV | swing |
+| Swing limits outside VINT's excursion, high and low | at least 100 mV | 292 and 286 / 260 and 259 / 286 and 301 mV | swing |
 | IBP and IBO | within 5% of 10 uA | 10.02 and 10.01 / 10.00 and 9.99 / 10.03 and 10.02 uA | bias |
 | IDAC at SUM's level | within 0.3% of 100 uA | 99.98 / 99.81 / 100.18 uA | bias, mismatch |
 | Input-referred supply current, worst of 100 kHz, 1 MHz and 2.5 MHz | at most 10 uA/V | 6.6 / 15.3 / 5.5 uA/V (missed at ss_cold) | supply |
 | IDAC within 0.25% of its final value after release | within 400 ns, and before READY (850 ns) | 700 / 950 / 750 ns (missed) | idac_wake |
 | Phase margin of the dump-node servo | at least 55 deg | 84.1 / 85.3 / 84.1 deg | stab_dump |
 | SENSE level at 50 uA (reported) | | 0.600 / 0.531 / 0.668 V | channel |
-| SENSE minimum during wake-up (reported) | | 0.562 / 0.457 / 0.642 V | channel |
+| SENSE minimum during wake-up (reported) | | 0.559 / 0.455 / 0.637 V | channel |
 | IBIAS pin level (reported) | | 0.620 / 0.673 / 0.575 V | channel |
 | Cint from the replica MIM (reported) | | 8.04 / 9.07 / 7.07 pF | channel |
 | Area of the drawn core (reported) | | 99.7 um x 70.9 um, 7070 um2 | signoff/laisense_core.toml |
 
-The active current rose from 478 to 761 uA at tt when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator now draws 476 uA of it. The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed.
+The active current rose from 478 to 762 uA at tt when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator now draws 476 uA of it. The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed. The worst of the 30 mismatch samples, 1.13 %FS on the extracted core, misses the design's own aim of 1.0 %FS (signoff/pending).
 
-The project budgets the channel bench at 5 CPU minutes a corner. It takes 17.5 to 17.9 CPU minutes a corner on the schematic and 22.8 to 23.6 with the core extracted, so it stands in signoff/pending. The tighter XSPICE time-step tolerance that the retiming flip-flop needs adds about a third (see the design notes).
+At the four crossings of the ranges (slow and cold, fast and hot at 1.62 V, and R and C low and high against the transistors), every row is met on the extracted core ([doc/crossings.md](doc/crossings.md), `make crossings`). The thinnest figure there is the integrator's phase margin at ss, -40 C and 1.62 V with R and C low, 55.7 deg against 55. The swing limits moved to 0.885 and 0.05 VDD after the first crossing runs, which found them inside VINT's excursion at ff, 85 C and 1.62 V; the crossings stand in signoff/pending until their corners join the locked ones.
+
+The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it took 22.8 to 23.6 CPU minutes a corner in an earlier `make corners` run, and 27.6 to 28.1 in the run behind the table, in which up to ten simulations shared the 8 cores; on the schematic it took 19.7 to 20.1 in that run. It stands in signoff/pending. The tighter XSPICE time-step tolerance that the retiming flip-flop needs adds about a third (see the design notes).
 
 Rows that are not met, aims that are missed, and every part that is not built yet are listed with their reasons in [signoff/pending](signoff/pending). The design choices and the failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst). The runs at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), and the overload and long power-down records in [doc/records.md](doc/records.md).
 
