@@ -332,22 +332,15 @@ def test_sum_step_takes_the_largest_in_both_orders(tmp_path, steps):
     assert figures["sum_step_mv"] == pytest.approx(40.0, abs=0.5)
 
 
-def test_missing_data_fails(tmp_path):
+@pytest.mark.parametrize("name, figure", [("channel.txt", "transfer_error_pct"),
+                                          ("channel_timing.txt", "late_decisions")])
+def test_missing_data_fails(tmp_path, name, figure):
     write_run(tmp_path)
-    os.remove(tmp_path / "channel.txt")
+    os.remove(tmp_path / name)
     result, figures = run_post(tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stdout
-    assert "transfer_error_pct" not in figures
-
-
-def test_missing_timing_fails(tmp_path):
-    write_run(tmp_path)
-    os.remove(tmp_path / "channel_timing.txt")
-    result, figures = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "missing" in result.stdout
-    assert "late_decisions" not in figures
+    assert figure not in figures
 
 
 def test_garbled_data_fails(tmp_path):
