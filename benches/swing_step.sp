@@ -33,11 +33,11 @@ xtie 0 0 vddb vddb tiehi tielo sky130_fd_sc_hd__conb_1
 * sensed current
 * VINT winds down onto the low limit at 0 uA and up onto the high limit at 120 uA, and each
 * overload ends in a step to 50 uA. Each current steps 0.6 cycle after a clock edge. The 0 uA
-* hold lasts 80 cycles, as VINT winds down from VREF at IFLOOR / Cint (12 to 18 mV a cycle),
+* hold lasts 80 cycles, as VINT winds down from VREF at IFLOOR / Cint (14 to 18 mV a cycle),
 * and the 120 uA hold 30 cycles, as VINT winds up at 15 uA / Cint (41 to 53 mV a cycle).
 * Each step to 50 uA is followed for 30 cycles: during the low hold IFLOOR lifts SUM, which
-* nothing sinks once VINT sits on its limit, and 45 uA then takes some 10 cycles to bring
-* SUM back before VINT can rise.
+* nothing sinks once VINT sits on its limit, and the first one decision came 210 to 310 ns
+* after the step at tt, ss_cold and ff_hot (make records).
 .param edge_low=11
 .param edge_release_low=91
 .param edge_high=131

@@ -240,7 +240,8 @@ so, and its figure stands in ``signoff/pending``.
      - mismatch figure biased by the bench
      - The charge integral of SUM's current needs time steps of 0.1 ns or less at the IDAC
        edges; the deck took up to 0.5 ns. It now takes 0.1 ns with Gear integration (+2.9
-       fC, against 3.0 fC at the tightest tolerances tried), and reads 0.08 %FS nominal at tt.
+       fC, against 3.0 fC at the tightest tolerances tried, in scratch runs of the deck at tt),
+       and reads 0.08 %FS nominal at tt in ``make corners``.
        At ss_cold and ff_hot the block figures still read 0.74 and 0.66 %FS against the
        channel's 0.09 and 0.18, through a leakage figure that the channel does not show.
      - ``mismatch`` at every corner and with 30 samples at tt

@@ -163,10 +163,14 @@ INTRODUCTIONS = {
     "crossings": "This file is written by `make crossings` (tools/sweep.py). Each block's short bench and the "
                  "channel ran once at the crossings of the ranges below, outside CI, with `signoff sim` on "
                  "benches/records.toml. The row lines are signoff's own, judged against the same limits.",
-    "records": "This file is written by `make records` (tools/sweep.py). The overload steps and the wake-up "
-               "after a long power-down are too long for CI, so they run here at tt, ss_cold and ff_hot with "
+    "records": "This file is written by `make records` (tools/sweep.py). The overload steps, the wake-up "
+               "after a long power-down and the swing limiter's steps are too long for CI, so they run here at tt, ss_cold and ff_hot with "
                "`signoff sim` on benches/records.toml. They are recorded and gate nothing.",
 }
+EXTRACTED = ("These runs simulate Magic's extraction of the drawn core, laisense_core, through its layout key in "
+             "signoff/laisense.toml (which benches/records.toml includes), and every other block as a schematic. "
+             "signoff's row lines read \"on the schematic\" in every `signoff sim` run; the cells that a run "
+             "simulated as schematics are the ones it names after \"Schematic of\" in its log.")
 TITLES = {"corners": "Corner runs", "crossings": "Crossings of the ranges", "records": "Records"}
 
 
@@ -174,6 +178,8 @@ def write_document(mode, runs, stretch, path):
     lines = [f"# {TITLES[mode]}", "", INTRODUCTIONS[mode], ""]
     if Run.schematic:
         lines += ["These runs simulate the schematic of every block, the drawn core included (`--schematic`).", ""]
+    else:
+        lines += [EXTRACTED, ""]
     if mode == "crossings":
         lines += ["| Crossing | Corner | Conditions |", "|---|---|---|"]
         lines += [f"| {name} | {corner}{' ' + at if at else ''} | {text} |" for name, corner, at, text in CROSSINGS]

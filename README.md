@@ -36,7 +36,7 @@ Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 
 | Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 69.9 / 69.7 / 68.6 | 71.2 / 71.8 / 70.0 | 15.0 deg | stab_rgc |
 | Model agreement | at most 0.5 %FS | | | | model, not built yet |
 
-The figures below have no locked row. They are the design's own aims, printed by the benches named.
+The figures below have no locked row. They are the design's own aims, printed by the benches named on the extracted core in the same `make corners` run (doc/corners.md); the area comes from the CI run of signoff/laisense_core.toml.
 
 | Figure | Aim | Extracted tt / ss_cold / ff_hot | Bench |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The figures below have no locked row. They are the design's own aims, printed by
 | Cint from the replica MIM (reported) | | 8.04 / 9.07 / 7.07 pF | channel |
 | Area of the drawn core (reported) | | 99.7 um x 70.9 um, 7070 um2 | signoff/laisense_core.toml |
 
-The active current rose from 478 to 762 uA at tt when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator now draws 476 uA of it. The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed. The worst of the 30 mismatch samples, 1.13 %FS on the extracted core, misses the design's own aim of 1.0 %FS (signoff/pending).
+The active current rose from 478 uA (schematic, before the repairs of doc/design_review.rst rows 14 to 24) to 762 uA at tt (extracted, `make corners`) when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator draws 477 uA of it (stab_int, idd_int_ua_iin_0, extracted, `make corners`). The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed and stand in signoff/pending. The worst of the 30 mismatch samples, 1.13 %FS on the extracted core, misses the design's own aim of 1.0 %FS (signoff/pending).
 
 At the four crossings of the ranges (slow and cold, fast and hot at 1.62 V, and R and C low and high against the transistors), every row is met on the extracted core ([doc/crossings.md](doc/crossings.md), `make crossings`). The thinnest figure there is the integrator's phase margin at ss, -40 C and 1.62 V with R and C low, 55.7 deg against 55. The swing limits moved to 0.885 and 0.05 VDD after the first crossing runs, which found them inside VINT's excursion at ff, 85 C and 1.62 V; the crossings stand in signoff/pending until their corners join the locked ones.
 

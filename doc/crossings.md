@@ -2,6 +2,8 @@
 
 This file is written by `make crossings` (tools/sweep.py). Each block's short bench and the channel ran once at the crossings of the ranges below, outside CI, with `signoff sim` on benches/records.toml. The row lines are signoff's own, judged against the same limits.
 
+These runs simulate Magic's extraction of the drawn core, laisense_core, through its layout key in signoff/laisense.toml (which benches/records.toml includes), and every other block as a schematic. signoff's row lines read "on the schematic" in every `signoff sim` run; the cells that a run simulated as schematics are the ones it names after "Schematic of" in its log.
+
 | Crossing | Corner | Conditions |
 |---|---|---|
 | slow_cold | ss_cold_rc_nominal | ss, 1.62 V, -40 C, res and cap typical |

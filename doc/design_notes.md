@@ -52,9 +52,10 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | After that, SUM still peaked 45 to 55 mV within 1 ns of each IDAC edge. | The IDAC edge is faster than the loop. | 3 pF of MIM from SUM to VSS. A load on VINT helped less. |
 | The folding sources sat 38 mV from triode at ss_cold. | The triode replica's drop was too small. | XPCR is 1 um wide instead of 1.5 um (67 mV of margin at ss_cold). |
 | The low swing limit rang at every comparator kick during wind-down (15 to 20 mV at ss_cold, 250 mV with IBO at 6 uA). | Two mirrors of a few uA, one with an 80 um gate, gave the limit pair a gain of about 128, so its loop crossed over above the mirror poles. | Each limit pair drives the output stage's input through one mirror (a low-Vt diode on the low side). The step response of benches/swing_step.sp shows no ringing. |
-| At ff, 85 C and 1.62 V, with Cint at cap low, both swing limits sat inside VINT's excursion (margins -1.8 and -11.7 mV), and at ss, -40 C, 1.62 V with res and cap low they stood 38 and 25 mV outside it (crossings, swing bench). | Taps at 0.805 and 0.135 VDD lose a fixed share of the margin as VDD falls, while VINT's excursion about VREF does not shrink with VDD and grows as Cint falls. | Taps at 0.885 and 0.05 VDD. At ff_hot with VDD at 1.62 V the margins read 128 and 120 mV (make crossings). The swing bench's 0 uA hold grew from 40 to 80 cycles, since VINT did not reach the low limit at ff with cap high within 40, and its 104 uA segment from 4 to 16 cycles, since SUM then needs a few cycles to come back from its drift. |
+| At ff, 85 C and 1.62 V, with Cint at cap low, both swing limits sat inside VINT's excursion (margins -1.8 and -11.7 mV), and at ss, -40 C, 1.62 V with res and cap low they stood 38 and 25 mV outside it (make crossings, swing bench, extracted core). | Taps at 0.805 and 0.135 VDD lose a fixed share of the margin as VDD falls, while VINT's excursion about VREF does not shrink with VDD and grows as Cint falls. | Taps at 0.885 and 0.05 VDD. At ff_hot with VDD at 1.62 V the margins read 128 and 120 mV (make crossings). The swing bench's 0 uA hold grew from 40 to 80 cycles, since VINT did not reach the low limit at ff with cap high within 40, and its 104 uA segment from 4 to 16 cycles, since SUM then needs a few cycles to come back from its drift. |
 | The low limit lost its hold in deep overload, and VINT fell to 3 to 60 mV at ss_cold. | SUM drifts far above VREF, and the first stage then pushes about 160 uA into the output stage's input. | The low limit's mirror reaches 260 uA. |
-| In the channel's overload steps VINT runs past its limits towards the rails: at tt to 4 mV with Iin at 0 and to 1.80 V with Iin at 120 uA (61 mV and 1.80 V with the earlier taps at 0.805 and 0.135 VDD). | Once VINT sits on a limit, SUM drifts (IFLOOR has no way out below the range, about 340 mV), and the first stage then drives the output stage's input harder than the limit mirrors can pull back. | Open. Recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA at every corner (make records). The swing_step bench follows each step to 50 uA for 30 cycles. |
+| In the channel's overload steps VINT runs past its limits towards the rails: at tt to 4 mV with Iin at 0 and to 1.80 V with Iin at 120 uA (61 mV and 1.80 V with the earlier taps at 0.805 and 0.135 VDD). | Once VINT sits on a limit, SUM drifts (IFLOOR has no way out below the range, about 340 mV), and the first stage then drives the output stage's input harder than the limit mirrors can pull back. | Open. Recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA at every corner (make records, extracted core). |
+| With the 80-cycle hold at 0 uA, the swing_step bench found no one decision within the 10 cycles it followed after the step to 50 uA (tt, extracted core). | SUM had drifted up during the longer hold, and 45 uA needs several cycles to bring it back before VINT rises. | The bench follows each step to 50 uA for 30 cycles; the first one came 210 to 310 ns after the step from 0 uA (make records). |
 | A deck read comparator decisions as raw BIT voltages. | ngspice takes `>` in a `.control` line as output redirection. | `gt` and `lt` in comparisons. |
 
 ## Comparator and clocking

@@ -1,6 +1,8 @@
 # Records
 
-This file is written by `make records` (tools/sweep.py). The overload steps and the wake-up after a long power-down are too long for CI, so they run here at tt, ss_cold and ff_hot with `signoff sim` on benches/records.toml. They are recorded and gate nothing.
+This file is written by `make records` (tools/sweep.py). The overload steps, the wake-up after a long power-down and the swing limiter's steps are too long for CI, so they run here at tt, ss_cold and ff_hot with `signoff sim` on benches/records.toml. They are recorded and gate nothing.
+
+These runs simulate Magic's extraction of the drawn core, laisense_core, through its layout key in signoff/laisense.toml (which benches/records.toml includes), and every other block as a schematic. signoff's row lines read "on the schematic" in every `signoff sim` run; the cells that a run simulated as schematics are the ones it names after "Schematic of" in its log.
 
 ## overload
 
