@@ -14,7 +14,7 @@ CORE_CONFIG   := signoff/laisense_core.toml
 IIN           ?= 50u
 JOBS          ?= 4
 
-.PHONY: all typ corners crossings records test pytest signoff clean layout pex model rtl sta envelope
+.PHONY: all typ corners crossings records test pytest signoff clean layout pex model rtl sta envelope plots
 
 all: $(DECIMATOR_LIB) $(CORE_MAG)
 
@@ -84,10 +84,48 @@ signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Parts not built yet
-model rtl sta envelope:
-	@echo "make $@: not built yet, see signoff/pending"
-	@exit 1
+# Run the decimator bench and its reset test in Icarus
+# +strict makes each testbench exit with an error on a nonzero count. signoff runs them
+# without it, because it reads the count itself.
+rtl:
+	sh tb/run.sh rtl +strict
+	sh tb/run.sh reset +strict
+
+# Route the decimator with ORFS and time it at the slow and fast corners
+sta:
+	flow/run.sh
+
+# Run the model bench at every corner
+# Each corner runs the block benches and the channel on the extracted core, about half an
+# hour of one core each.
+model: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot
+
+# Record the word under a random envelope on the model
+# PARAMETERS may name the parameter file that the model bench writes at a corner.
+PARAMETERS ?= tests/cases/envelope_nominal_parameters.txt
+
+envelope:
+	$(PYTHON) tools/envelope.py --parameters $(PARAMETERS) --run build/envelope
+
+# Plot the datasheet's figures from finished runs
+# matplotlib is kept in a venv of its own, so the test venv stays small.
+PLOT_VENV     := $(ROOT)/build/plot_venv
+CHANNEL_RUNS  ?= $(wildcard build/corners/channel_*/spec/channel/*)
+WAKE_RUN      ?= $(firstword $(filter %/tt,$(CHANNEL_RUNS)))
+MODEL_POINTS  ?=
+NOISE_DENSITY ?= $(wildcard build/corners/noise_tt/spec/noise/tt_temp_*/noise_density.txt)
+SUPPLY_RUNS   ?= $(wildcard build/corners/supply_*/spec/supply/*)
+
+$(PLOT_VENV)/.matplotlib:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib==3.10.9
+	touch $@
+
+plots: $(PLOT_VENV)/.matplotlib
+	$(PLOT_VENV)/bin/python tools/plot_datasheet.py --out doc/plots \
+	  --channel $(CHANNEL_RUNS) --wake $(WAKE_RUN) $(if $(MODEL_POINTS),--model $(MODEL_POINTS)) \
+	  --noise $(NOISE_DENSITY) --supply $(SUPPLY_RUNS)
 
 clean:
 	rm -rf $(ROOT)/build

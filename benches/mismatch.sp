@@ -18,8 +18,9 @@ RBIAS ibias bref 10meg
 VBREF bref 0 0.7
 CBIAS ibias 0 0.5p
 
-* sense device
+* sense device, with SENSEK joined at the device as in the channel
 IIN sensedev 0 {iin_dc}
+VMETER sense sensedev 0
 RSD sensedev sdref 100k
 VSDREF sdref 0 0.6
 CSD sensedev 0 2p
@@ -51,7 +52,7 @@ XDRVD bitn 0 0 vdd vdd swd sky130_fd_sc_hd__inv_2
 
 * blocks
 XBIAS vdd 0 ibias vref vsref vlh vll pref pgate ibp ibo pda pdab wake wakeb laisense_bias
-XCORE vdd 0 sensedev sensedev sum vref vsref pref pgate ibp sws swd pdab pdsb floor2 floor1 floor0
+XCORE vdd 0 sense sensedev sum vref vsref pref pgate ibp sws swd pdab pdsb floor2 floor1 floor0
 + dac1 dac0 laisense_core
 XIBO ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -128,20 +129,28 @@ set pulse_run = $curplot
 echo "pulse run in plot $pulse_run"
 
 * model parameters, gathered in the const plot
-* Each operating point writes a plot of its own, op1 to op4 in the order above.
+* Each operating point writes a plot of its own, op1 to op4 in the order above. The input
+* stage is described against the current out of SENSE, which the sense device's own
+* resistance makes differ from the source current by the loss at SENSE's level.
 setplot const
 let current_a = op1.vam#branch
 let current_b = op2.vam#branch
 let current_c = op3.vam#branch
 let current_d = op4.vam#branch
-let leakage = current_c
-let ifloor = current_c - current_a
-let idac = current_a - current_b
-let gain = (current_d - current_a) / 100e-6
+let sensed_a = op1.vmeter#branch
+let sensed_b = op2.vmeter#branch
+let sensed_c = op3.vmeter#branch
+let sensed_d = op4.vmeter#branch
+let gain = (current_d - current_a) / (sensed_d - sensed_a)
+let leakage = current_c - gain * sensed_c
+let ifloor = gain * sensed_a + leakage - current_a
+let idac = current_a - current_b + gain * (sensed_b - sensed_a)
+let loss_zero = 0 - sensed_a
+let loss_full = 100e-6 - sensed_d
 let expected = 64 * plan_period * current_a - 32 * plan_period * idac
 let pulse_charge = -({$pulse_run}.charge_held - expected) / 32
 let cint = -{$pulse_run}.cint_current_held / cint_slope
-print gain leakage ifloor idac pulse_charge cint plan_period > blocks.txt
+print gain leakage ifloor idac pulse_charge cint plan_period loss_zero loss_full > blocks.txt
 let idac_ua = idac * 1e6
 let ifloor_ua = ifloor * 1e6
 echo "block_idac_ua = $&idac_ua"

@@ -45,6 +45,8 @@ LSERVO vint sum 1g
 .control
 set num_threads=1
 noise v(vint) iin dec 20 10k 2.5meg 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 let filter_na = inoise_total_r.xbias.xrf.rbody * 1e9

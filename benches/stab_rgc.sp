@@ -10,10 +10,12 @@ vbias_ret ibias_ret 0 0.7
 cbias ibias 0 0.5p
 
 * sense device
+* Its capacitance is a parameter, so the datasheet's range can be swept with --at.
+.param csense=2p
 iin sense 0 0
 rsense sense sense_ret 100k
 vsense_ret sense_ret 0 0.6
-csense sense 0 2p
+csense sense 0 {csense}
 
 * static logic from tie cells: active, IDAC held into SUM, nominal codes
 xtie_pda 0 0 vdd vdd pdab pda sky130_fd_sc_hd__conb_1

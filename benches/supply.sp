@@ -63,6 +63,7 @@ ac dec 20 10k 10meg
 * The voltage across Cint carries the integrated current at SUM. VINT alone would also
 * carry SUM's own movement with VREF, which the comparator does not see.
 let ratio = abs({$supply_run}.charge_supply/(v(vint) - v(sum)))*1e6
+wrdata supply_sweep.txt ratio
 let supply_ua_per_v_100k = -1
 let supply_ua_per_v_1meg = -1
 let supply_ua_per_v_2meg5 = -1

@@ -74,7 +74,8 @@ def run_post(folder):
 def test_post_known_answer(tmp_path):
     (tmp_path / "blocks.txt").write_text(
         "gain = 1.000000e+00\nleakage = 0.000000e+00\nifloor = 5.000000e-06\nidac = 1.010000e-04\n"
-        "pulse_charge = 0.000000e+00\ncint = 8.000000e-12\nplan_period = 2.500000e-08\n")
+        "pulse_charge = 0.000000e+00\ncint = 8.000000e-12\nplan_period = 2.500000e-08\n"
+        "loss_zero = 6.0e-07\nloss_full = 6.3e-07\n")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stdout
     assert f"transfer_error_pct = {abs(100 * (85 / 101 - 0.85)):.4f}" in result.stdout
@@ -93,3 +94,19 @@ def test_post_garbled_blocks_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "transfer_error_pct" not in result.stdout
+
+
+def test_sensed_current_known_answer():
+    blocks = {"loss_zero": 600e-9, "loss_full": 700e-9}
+    assert mismatch_post.sensed_current(0.0, blocks) == pytest.approx(-600e-9)
+    assert mismatch_post.sensed_current(50e-6, blocks) == pytest.approx(50e-6 - 650e-9)
+    assert mismatch_post.sensed_current(100e-6, blocks) == pytest.approx(100e-6 - 700e-9)
+
+
+def test_post_without_losses_fails(tmp_path):
+    (tmp_path / "blocks.txt").write_text(
+        "gain = 1.0\nleakage = 0.0\nifloor = 5e-06\nidac = 1e-04\npulse_charge = 0.0\ncint = 8e-12\n"
+        "plan_period = 2.5e-08\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "loss_zero" in result.stdout

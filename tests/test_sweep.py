@@ -62,3 +62,20 @@ def test_table_has_a_column_per_condition():
     assert lines[0] == "| Figure | tt temp=27 | tt temp=85 |"
     assert "| in_rms_na | 31.291 | 31.517 |" in lines
     assert lines[-1].startswith("| CPU time of the run, s |")
+
+
+def test_records_keep_the_envelope_section(tmp_path):
+    path = tmp_path / "records.md"
+    path.write_text("# Records\n\nold tables\n\n## Envelope record\n\nfloor -19.4 dBFS\n")
+    sweep.write_document("records", [], {}, str(path))
+    text = path.read_text()
+    assert "old tables" not in text
+    assert text.count("## Envelope record") == 1
+    assert text.endswith("## Failures\n\nNone.\n\n## Envelope record\n\nfloor -19.4 dBFS\n")
+
+
+def test_records_without_an_envelope_section(tmp_path):
+    path = tmp_path / "records.md"
+    path.write_text("# Records\n\nold tables\n")
+    sweep.write_document("records", [], {}, str(path))
+    assert path.read_text().endswith("## Failures\n\nNone.\n")

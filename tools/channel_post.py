@@ -126,23 +126,29 @@ def stretch_wake(data, plan, release, release_edge, windows, settled_mean, iin):
     return measure.wake_time(words, ends, release, settled_mean, measure.ideal_word(iin))
 
 
+def cold_segments(folder):
+    """Plan, waveforms, Cint and the figures of the three measured segments of a run."""
+    plan = measure.read_plan(os.path.join(folder, "plan.txt"), PLAN_KEYS)
+    data = measure.read_wrdata(os.path.join(folder, "channel.txt"), COLUMNS)
+    cint = replica_cint(data)
+    cold_edge = measure.first_edge_after(plan["plan_tedge"], plan["plan_period"], plan["plan_release_cold"])
+    results = {}
+    for name, first, last in COLD_SEGMENTS:
+        results[name] = segment_figures(data, plan, cold_edge, first, last, cint)
+    return plan, data, cint, results
+
+
 def main():
     folder = measure.run_folder("Figures of the laisense channel bench")
     try:
-        plan = measure.read_plan(os.path.join(folder, "plan.txt"), PLAN_KEYS)
-        data = measure.read_wrdata(os.path.join(folder, "channel.txt"), COLUMNS)
+        plan, data, cint, results = cold_segments(folder)
         timing = measure.read_wrdata(os.path.join(folder, "channel_timing.txt"), TIMING_COLUMNS)
         period, tedge = plan["plan_period"], plan["plan_tedge"]
-        cint = replica_cint(data)
         print(f"Cint from the replica = {cint * 1e12:.4f} pF")
 
         cold, warm = plan["plan_release_cold"], plan["plan_release_warm"]
         cold_edge = measure.first_edge_after(tedge, period, cold)
         warm_edge = measure.first_edge_after(tedge, period, warm)
-
-        results = {}
-        for name, first, last in COLD_SEGMENTS:
-            results[name] = segment_figures(data, plan, cold_edge, first, last, cint)
 
         errors, word_errors = [], []
         for name, figures in results.items():

@@ -171,6 +171,7 @@ EXTRACTED = ("These runs simulate Magic's extraction of the drawn core, laisense
              "signoff/laisense.toml (which benches/records.toml includes), and every other block as a schematic. "
              "signoff's row lines read \"on the schematic\" in every `signoff sim` run; the cells that a run "
              "simulated as schematics are the ones it names after \"Schematic of\" in its log.")
+KEPT_SECTIONS = ["\n## Envelope record\n"]
 TITLES = {"corners": "Corner runs", "crossings": "Crossings of the ranges", "records": "Records"}
 
 
@@ -198,8 +199,17 @@ def write_document(mode, runs, stretch, path):
         failed += [(run, problem) for run in bench_runs for problem in failures_of(run, stretch)]
     lines += ["## Failures", ""]
     lines += [f"- {run.bench} at {run.label}: {problem}" for run, problem in failed] or ["None."]
+    text = "\n".join(lines) + "\n"
+
+    # Keep the sections that other targets write, such as make envelope's record
+    if os.path.isfile(path):
+        with open(path) as handle:
+            old = handle.read()
+        kept = [old.index(heading) for heading in KEPT_SECTIONS if heading in old]
+        if kept:
+            text += old[min(kept):]
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(text)
     return failed
 
 

@@ -20,13 +20,15 @@ Every analog block is a hand-written SPICE subcircuit of kit devices and kit sta
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at every corner with its source, and the plots of the transfer curve, the wake-up, the noise and the supply rejection.
+
 Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The extracted column simulates Magic's extraction of the drawn core with every other block as a schematic, and was made by `make corners` ([doc/corners.md](doc/corners.md)). The schematic column simulates every block as a schematic, and was made by `python3 tools/sweep.py corners --schematic --doc doc/corners_schematic.md` ([doc/corners_schematic.md](doc/corners_schematic.md)). The margin is the distance of the worst extracted figure from its limit. Noise is estimated from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Schematic tt / ss_cold / ff_hot | Extracted tt / ss_cold / ff_hot | Margin | Bench |
 |---|---|---|---|---|---|
 | Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.076 / 0.081 / 0.096 | 0.099 / 0.096 / 0.044 | 0.40 LSB | channel |
 | Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.020 / 0.073 / 0.190 | 0.036 / 0.091 / 0.184 | 2.32 %FS | channel |
-| Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.44 | 1.13 | 1.37 %FS | mismatch (block figures and the model equation) |
+| Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.44 (earlier block bench) | 0.90 | 1.60 %FS | mismatch (block figures and the model equation) |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.18 / 3.50 / 2.98 | 3.11 / 3.76 / 2.78 | 11.2 mV | sense; core_sense in signoff/laisense_core.toml |
 | Input-referred noise, 10 kHz to 2.5 MHz, tt at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.1, 31.4 | 31.0, 31.3 | 8.7 nA (stretch missed by 6.3) | noise |
 | Wake-up, worse of a cold release and a release after 1 us of PD | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
@@ -34,7 +36,17 @@ Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 
 | Active supply current at tt, sensed current excluded | at most 850 uA | 768 | 762 | 88 uA | channel |
 | Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 63.4 / 65.9 / 58.9 | 63.4 / 66.0 / 58.8 | 3.8 deg | stab_int |
 | Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 69.9 / 69.7 / 68.6 | 71.2 / 71.8 / 70.0 | 15.0 deg | stab_rgc |
-| Model agreement | at most 0.5 %FS | | | | model, not built yet |
+| Model density against the transistors' corrected density at 10, 50 and 90 uA | at most 0.5 %FS | | MODEL_ROW | MODEL_MARGIN | model (`make model`, model against the extracted core) |
+
+The model row compares the SystemVerilog model, fed by block benches at each corner, with the channel on the extracted core. The logic rows hold at one setting, because no analog corner bears on them, and come from `signoff sim signoff/laisense.toml rtl reset flow`:
+
+| Figure | Limit | Value | Bench |
+|---|---|---|---|
+| Failed checks of the decimator's bench around the model | 0 | 0 of 3044 | rtl (`make rtl`) |
+| Samples with an unknown output in the reset test | 0 | 0 of 3400 | reset (`make rtl`) |
+| Router violations of the routed decimator | 0 | 0 | flow (`make sta`) |
+| Setup slack, worst of the slow and fast Liberty corners, 5% derate | at least 0 ns | 4.53 ns | flow |
+| Hold slack, worst of the slow and fast Liberty corners, 5% derate | at least 0 ns | 0.156 ns | flow |
 
 The figures below have no locked row. They are the design's own aims, printed by the benches named on the extracted core in the same `make corners` run (doc/corners.md); the area comes from the CI run of signoff/laisense_core.toml.
 
@@ -55,7 +67,7 @@ The figures below have no locked row. They are the design's own aims, printed by
 | Cint from the replica MIM (reported) | | 8.04 / 9.07 / 7.07 pF | channel |
 | Area of the drawn core (reported) | | 99.7 um x 70.9 um, 7070 um2 | signoff/laisense_core.toml |
 
-The active current rose from 478 uA (schematic, before the repairs of doc/design_review.rst rows 14 to 24) to 762 uA at tt (extracted, `make corners`) when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator draws 477 uA of it (stab_int, idd_int_ua_iin_0, extracted, `make corners`). The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed and stand in signoff/pending. The worst of the 30 mismatch samples, 1.13 %FS on the extracted core, misses the design's own aim of 1.0 %FS (signoff/pending).
+The active current rose from 478 uA (schematic, before the repairs of doc/design_review.rst rows 14 to 24) to 762 uA at tt (extracted, `make corners`) when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator draws 477 uA of it (stab_int, idd_int_ua_iin_0, extracted, `make corners`). The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed and stand in signoff/pending. The worst of the 30 mismatch samples reads 0.90 %FS on the extracted core (`signoff sim signoff/laisense.toml mismatch --corner tt --samples 30`), within the design's own aim of 1.0 %FS, since the block bench takes the input stage against the current out of SENSE and no longer counts the sense device's loss at SENSE's level as leakage (doc/design_notes.md). doc/corners.md still holds the 1.13 %FS of the earlier block bench.
 
 At the four crossings of the ranges (slow and cold, fast and hot at 1.62 V, and R and C low and high against the transistors), every row is met on the extracted core ([doc/crossings.md](doc/crossings.md), `make crossings`). The thinnest figure there is the integrator's phase margin at ss, -40 C and 1.62 V with R and C low, 55.7 deg against 55. The swing limits moved to 0.885 and 0.05 VDD after the first crossing runs, which found them inside VINT's excursion at ff, 85 C and 1.62 V; the crossings stand in signoff/pending until their corners join the locked ones.
 
@@ -65,7 +77,7 @@ Rows that are not met, aims that are missed, and every part that is not built ye
 
 ## Getting started
 
-You need the tools of the workplace image: ngspice 45 with XSPICE and d_cosim, Verilator, Magic, Python 3 with venv, GNU make, a C++ compiler, the sky130A kit under `$PDK_ROOT`, and the sign-off tool `signoff` (see below). Two commands do all the set-up:
+You need the tools of the workplace image: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, GNU make, a C++ compiler, the sky130A kit under `$PDK_ROOT`, and the sign-off tool `signoff` (see below). Two commands do all the set-up:
 
 ```
 make typ IIN=40u    # builds the decimator and runs the channel at 27 C and 1.8 V for one current
@@ -84,7 +96,11 @@ make test           # builds everything, runs the tests of the measurement code 
 | `make records` | Runs the overload steps, a wake-up after 20 us of power-down and the integrator's limit steps at the three corners, and writes doc/records.md |
 | `make layout` | Draws the core, checks its DRC and LVS, and plots doc/core_layout.png |
 | `make pex` | Extracts the core and runs its benches on the extraction at every corner |
-| `make model`, `rtl`, `sta`, `envelope` | Not built yet; they say so and exit with an error |
+| `make model` | Runs the model bench at tt, ss_cold and ff_hot: the block benches write the model's parameters, the SystemVerilog model runs in Icarus at 10, 50 and 90 uA, and the channel runs on the extracted core for comparison (about 30 CPU minutes a corner) |
+| `make rtl` | Runs the decimator's self-checking bench around the model and its reset test in Icarus |
+| `make sta` | Routes the decimator with ORFS on sky130_fd_sc_hd and times it at the slow and fast corners (about 3 minutes) |
+| `make envelope` | Runs the model under a random envelope at 3.84 Mcps and prints the word's in-band quantization floor (PARAMETERS=file selects the parameter file) |
+| `make plots` | Draws the datasheet's plots into doc/plots/ from finished runs (matplotlib is installed into build/plot_venv) |
 | `make clean` | Removes build/ |
 
 `make corners`, `crossings` and `records` take JOBS=N (default 4) for the number of simulations run at once.
@@ -93,7 +109,14 @@ make test           # builds everything, runs the tests of the measurement code 
 
 `signoff` is the project's sign-off tool and is required: `make test` and `.ci/run` call `signoff run` on signoff/laisense.toml, of kind models, which holds every row of the specification, and on signoff/laisense_core.toml, of kind analog, which holds the drawn core's DRC, LVS and its own sense-deviation row. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdict reads `SIGNOFF OPEN`. The locked limits are in signoff/laisense.limits.toml and signoff/laisense_core.limits.toml, exact copies of the project's locked files. `signoff help` is the manual.
 
-Two faults are planted by the sign-off runs. tests/faults/clock_gate_polarity.patch gives the clock gate the wrong polarity of power-down, which the powerdown bench must catch, and tests/faults/layout_cascode_swap.patch wires one finger of the current cell array to the wrong unit, which LVS must catch.
+Four faults are planted by the sign-off runs, each a patch applied to a copy of the project:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/clock_gate_polarity.patch | The clock gate takes the wrong polarity of power-down | powerdown_current (powerdown bench) |
+| tests/faults/idac_unit_finger.patch | IDAC unit A drawn and netlisted with a sixth finger, so IDAC reads about 105 uA | transfer_error_mismatch (the model's transfer error from block figures) |
+| tests/faults/decimator_saturation_wrap.patch | The decimator's saturation at 7 is lost, so 8 ones wrap to 0 | logic_bench (rtl bench) |
+| tests/faults/layout_cascode_swap.patch | One finger of the current cell array wired to the wrong unit | LVS in signoff/laisense_core.toml |
 
 ## Pins
 
@@ -120,9 +143,12 @@ After PD falls the bias and the amplifiers wake at once, and SUM, Cint and the c
 | spice/ | One subcircuit per block, and the top level laisense.spice |
 | layout/ | The Magic script that draws the core, and the script that plots it |
 | rtl/ | The decimator and its d_cosim wrapper |
+| model/ | The real-number SystemVerilog model of the channel, and its Icarus tops for the model bench and the envelope record |
+| tb/ | The decimator's self-checking bench around the model, its reset test, and the script that runs them |
+| flow/ | The ORFS configuration, constraints and script that route and time the decimator |
 | benches/ | ngspice decks run by signoff, the records and crossings configuration, and the deck behind `make typ` |
-| tools/ | Python measurement code (channel and record figures, model equation, transfer error from block figures) and the sweeps behind `make corners`, `crossings` and `records` |
+| tools/ | Python measurement code (channel and record figures, model equation, transfer error from block figures), the model bench, the envelope record, the datasheet plots and the sweeps behind `make corners`, `crossings` and `records` |
 | tests/ | pytest tests of tools/, with their cases and the planted faults |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| doc/ | Design notes, the design review, the corner, crossing and record runs, and the layout plot |
+| doc/ | The datasheet and its plots, design notes, the design review, the corner, crossing and record runs, and the layout plot |
 | .ci/run | The CI script |

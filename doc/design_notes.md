@@ -73,6 +73,16 @@ Each entry is a failure met while the channel was designed, with its cause and t
 |---|---|---|
 | The d_cosim library was written as a hidden file, and a failed Verilator run still exited with 0. | vlnggen names its output after a .v argument, and the sources are .sv. | The Makefile builds in a cleared folder, checks that the library exists and renames it. |
 
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The transfer error from block figures read 0.74 and 0.66 %FS at ss_cold and ff_hot (nominal, extracted core) against the channel's 0.09 and 0.18, through a leakage of -0.61 and +0.53 uA. | The block bench took the input stage's gain and leakage against the sense device's source current, so they held the current that the device's 100 kOhm passes at SENSE's level (0.53 V at ss_cold, 0.67 V at ff_hot, where the device is returned to 0.6 V). The channel takes its error against the current out of SENSE. | The block bench measures the current out of SENSE with a meter, as the channel does, takes gain and leakage against it, and writes the device's loss at 0 and 100 uA for the model bench, which runs the model at the current that the channel's device delivers. The leakage then reads 6, 55 and -169 nA. |
+| The model bench's first run at ss_cold simulated its decks at 1.8 V. | The decks set vdd for plain runs, after the corner's header. | The bench writes the header's parameters again after each deck's body, so the corner's are the last definitions. |
+| Icarus stopped reading the parameter file with an operand width error. | It cannot take a string as a case expression. | The names are compared in an if chain. |
+
+The model charges each one with the pulse charge over a period, as the block bench measures it on alternating pulses. In the channel a run of ones has only one pair of edges, so at 90 uA (densities near 0.85) the model reads 0.09 to 0.19 %FS below the transistors (make model, extracted core), the largest difference of the three currents.
+
 ## Benches and run time
 
 | Failure | Cause | Fix |
@@ -81,7 +91,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The channel bench reported Cint as 7.27 pF where the integrator holds 8.04 pF. | Its replica MIM was drawn before the integrator's unit size was fixed. | The replica is the integrator's 16 units of 15.7 um. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
 | With `xtrtol=7` the retiming flip-flop missed one decision in the ninth cycle after each release at ss_cold, 2.4 ns after its input had settled, and the bench counted two late decisions. | The trapezoidal rule rang on the flip-flop's internal nodes at the loose truncation tolerance. The same 16-cycle deck captured the decision at the default tolerance, at `xtrtol=4` and at `xtrtol=3`. | `xtrtol=3` in the channel rig. It costs about a third more CPU time. A channel run at the default tolerance did not finish within signoff's 30 minutes at ss_cold. |
-| The mismatch bench read a nominal transfer error of 0.52 %FS at tt on the extracted core, from a pulse charge of +15.7 fC a pulse (-5.0 fC on the schematic), while the channel's nominal error is 0.01 %FS. | The charge is the integral of SUM's current, whose spikes at the IDAC edges last well under a nanosecond, and the transient took steps of up to 0.5 ns. The same deck read +3.7 fC with steps of up to 0.1 ns, and +3.0 fC with 0.05 ns and a relative tolerance of 1e-5 (scratch runs of the deck at tt). | The pulse transient takes steps of up to 0.1 ns. The nominal error at tt now reads 0.08 %FS on the extracted core (make corners). At ss_cold and ff_hot the deck still reads 0.74 and 0.66 %FS on the extracted core against the channel's 0.09 and 0.18, from a leakage figure of about -0.6 and +0.5 uA that the channel does not show; the bench holds SUM at VREF with a source, where the channel's SUM sits where the integrator holds it. Open for the model, which takes these figures at every corner. |
+| The mismatch bench read a nominal transfer error of 0.52 %FS at tt on the extracted core, from a pulse charge of +15.7 fC a pulse (-5.0 fC on the schematic), while the channel's nominal error is 0.01 %FS. | The charge is the integral of SUM's current, whose spikes at the IDAC edges last well under a nanosecond, and the transient took steps of up to 0.5 ns. The same deck read +3.7 fC with steps of up to 0.1 ns, and +3.0 fC with 0.05 ns and a relative tolerance of 1e-5 (scratch runs of the deck at tt). | The pulse transient takes steps of up to 0.1 ns. The nominal error at tt now reads 0.08 %FS on the extracted core (make corners). The figures at ss_cold and ff_hot then still read 0.74 and 0.66 %FS, for the reason given under Model above. |
 | One mismatch draw of 30 (sample 21, schematic, tt) stopped with a time step too small at node dac0 once the pulse transient's steps were capped at 0.1 ns. | The trapezoidal rule, on that draw's switching edges. | The mismatch deck integrates with Gear, which carried through that draw (scratch run of its deck) and reads +2.9 fC a pulse on the nominal extracted core against 3.0 fC at the tightest tolerances. |
 | The mismatch bench read Cint as -28 mA of current once the two-stage integrator was in. | With PDS low the integrator's output stage was not held off, and the source that held VINT fed it. The reset switch that holds it off also shorts Cint. | Cint is read from a replica of its 16 MIM units, as in the channel bench. |
 | The sense bench took 230 s at tt once the real integrator loaded SUM, against 8 s in a plain ngspice run of the same deck. | signoff's ngspice start-up file sets `ngbehavior=hsa`, under which every point of a DC sweep here fell back to gmin stepping (75,000 Newton iterations against 1,100). The figures agree to five digits. | The sweep steps by 2 uA. The bench takes about 100 s. |
@@ -99,3 +109,38 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | LVS found TAIL_SENSE shorted to MIRROR_UP. | A gate tied to two strips formed two wiring groups, so a track reached both and ran into another net's track. | Tied strips and their gate form one group. |
 | LVS found wrong widths in the clamp mirrors. | A short strip pattern repeated over 6 and 14 strips put drains on the wrong net. | The strip lists are written out in full. |
 
+
+## Aims out of reach
+
+The rows below stand in signoff/pending. Each was attempted at least three times, and the attempts are recorded here with their figures. Unless a run is named, the figures come from `signoff sim signoff/laisense.toml noise supply bias idac_wake --corner tt,ss_cold,ff_hot` on scratch copies of the extracted design, with only the change named.
+
+### Noise stretch and supply rejection at ss_cold
+
+The two aims share one cause. The noise at tt, 27 C (31.05 nA) is led by the IBIAS input diode (20.4 nA, which the mirrors multiply by 10 into IDAC), then the line filter resistor's kT/C on the PGATE line (15.8 nA), the IBP and IBO sinks (12.2 nA), the reference (6.7 nA) and the IDAC units (6.4 nA) (.noise contributions of a scratch deck). At ss_cold and 1 MHz, 1 V on VDD moves the IBIAS pin by 10.5 mV through the overlap of the cascodes, whose drains follow VDD. With the pin held still in a scratch deck the supply figure falls from 15.3 to 5.9 uA/V. Every fix below slows the IBIAS line's or the PGATE line's recovery from the wake-up kicks, so IDAC settles later after release. No attempt is kept, because each makes the IDAC wake-up settling worse, which is already missed. The bias figures (IDAC, IBP, IBO) were unchanged in every attempt. No MIM was added; the capacitors are low-Vt MOS gates.
+
+| Attempt | Noise tt 27 / 85 C (nA) | Supply tt / ss_cold / ff_hot (uA/V) | IDAC settling tt / ss_cold / ff_hot (ns) |
+|---|---|---|---|
+| The design | 31.0 / 31.3 | 6.6 / 15.3 / 5.5 | 700 / 950 / 750 |
+| Cascode gates on their own line, fed from IBIAS through 300 kOhm with 20 pF to VSS | 30.9 / 31.1 | 2.7 / 7.46 / 1.8 | 1125 / 1175 / 1125, still moving |
+| The same, with the resistor bypassed while WAKE is high | 30.9 / 31.1 | 2.7 / 7.46 / 1.8 | 975 / 950 / 950, still moving |
+| 40 pF on the IBIAS pin | 28.8 / 29.0 | 3.2 / 9.62 / 2.1 | 1100 / 1175 / 1175 |
+| 40 pF on the pin, disconnected in PD and WAKE | 28.8 / 29.0 | 3.4 / 11.2 / 2.5 | SUM saturated at tt and ss_cold: the capacitor had no defined level at power-on |
+| 20 pF more on PGATE and the filter resistor at a third (same 150 ns) | 27.1 / 27.3 | 4.0 / 11.7 / 4.1 | 1225 / 1200 / 1175 |
+| The same, with the boost path scaled by 3 | 26.0 / 26.1 | 3.0 / 9.44 / 3.8 | 1225 / 1225 / 1225 |
+| The same, with the boost sink at its old size and 80 pF on the IBIAS pin | 23.4 / 23.6 | 2.4 / 4.53 / 4.0 | 875 / 950 / 1075 |
+| The same, with the pin capacitor disconnected in PD and WAKE | 23.5 / 23.7 | 1.7 / 7.62 / 3.5 | SUM saturated at tt and ss_cold |
+| The same, with the pin capacitor disconnected only while WAKE is high | 23.5 / 23.6 | 2.2 / 5.15 / 3.9 | 1050 / 1150 / 800 |
+
+The best noise figure, 23.4 nA, and the best supply figure, 4.5 uA/V, both come with an 80 pF gate on the IBIAS pin (9600 um2, larger than the drawn core) and IDAC settling 1075 ns at ff_hot. Meeting both aims without that loss needs the boost and its release kick balanced again at all three corners for the slower lines.
+
+### IDAC settling after release
+
+IDAC must settle within 0.25% of its final value 400 ns after release, and before READY. It settles after 700, 950 and 750 ns at tt, ss_cold and ff_hot (idac_wake bench, extracted core), and at ss_cold after READY (850 ns). The boost charges the PGATE line during WAKE, and what is left when WAKE ends decays with the line filter's 150 ns. These schemes were tried (Bias section above):
+
+| Attempt | IDAC settling tt / ss_cold / ff_hot |
+|---|---|
+| A short boost diode sized at tt, with the line pulled to VDD in power-down | PGATE 115 mV below its level while WAKE was high, IDAC 9% high at the reported wake-up |
+| PD parks the line 0.3 V above its level through a twelve-finger boost diode and a 0.3 uA trickle, and the boost sink's channel charge cancels the release kick (L = 5.2) | 700 / 950 / 750 ns, the design |
+| The boost sink's L from 4.8 to 5.6, and other cascode widths | ff_hot moved between 625 and 1025 ns, with the other corners no better |
+
+The slower IBIAS and PGATE lines of the noise and supply attempts above made it worse in every case (875 to 1225 ns).

@@ -57,3 +57,16 @@ Command: `signoff sim benches/records.toml swing_step --corner tt --out OUT`
 ## Failures
 
 None.
+
+## Envelope record
+
+This record runs the SystemVerilog model of the channel (model/laisense_model.sv with the decimator RTL) in Icarus, with the sensed current following a random amplitude envelope, and measures the in-band quantization floor of the word. It comes from the model alone and gates nothing. `make envelope` runs it (tools/envelope.py), and this section is written by hand from its output; `make records` keeps it.
+
+Each chip at 3.84 Mcps gets a new random level, drawn uniformly with a fixed seed and shaped by a raised-cosine pulse with a roll-off of 0.22. The record is scaled to span 10 to 90 uA (density 0.05 to 0.85), which keeps the word clear of its saturation at 7. Each word is compared with its ideal, the sum over its window of the model's own density for each cycle's current, with the loop's one-cycle delay. The floor is the power of that error between 10 kHz and 1.92 MHz, through a Hann window, in dB relative to a full-scale sine of the word (4 LSB of amplitude, spanning the 100 uA full scale). Gain and offset of the block figures do not enter the floor, because the ideal follows the model's own transfer. The run fails if any unsaturated word lies more than one count from its ideal.
+
+| Parameter file | Words at 5 MHz | Seed | Floor, 10 kHz to 1.92 MHz | Saturated words |
+|---|---|---|---|---|
+| tests/cases/envelope_nominal_parameters.txt (nominal figures) | 65536 | 384 | -19.4 dBFS (-82.2 dBFS/Hz) | 0 |
+| Written by the model bench at tt on the extracted core (`make model`) | 65536 | 384 | -19.3 dBFS (-82.2 dBFS/Hz) | 0 |
+
+The floor is that of a 3-bit word whose error is close to white: a uniform error of one LSB in the 2.5 MHz band of the word rate gives -21 dBFS in the 1.92 MHz band. You can repeat the first row with `make envelope` (about 20 s on one core), and the second with `make envelope PARAMETERS=path` on the model_parameters.txt that the model bench leaves in its run folder.
