@@ -36,9 +36,9 @@ Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 
 | Active supply current at tt, sensed current excluded | at most 850 uA | 768 | 762 | 88 uA | channel |
 | Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 63.4 / 65.9 / 58.9 | 63.4 / 66.0 / 58.8 | 3.8 deg | stab_int |
 | Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 69.9 / 69.7 / 68.6 | 71.2 / 71.8 / 70.0 | 15.0 deg | stab_rgc |
-| Model density against the transistors' corrected density at 10, 50 and 90 uA | at most 0.5 %FS | | MODEL_ROW | MODEL_MARGIN | model (`make model`, model against the extracted core) |
+| Model density against the transistors' corrected density at 10, 50 and 90 uA | at most 0.5 %FS | | 0.089 / 0.078 / 0.191 | 0.31 %FS | model (`make model`, model against the extracted core) |
 
-The model row compares the SystemVerilog model, fed by block benches at each corner, with the channel on the extracted core. The logic rows hold at one setting, because no analog corner bears on them, and come from `signoff sim signoff/laisense.toml rtl reset flow`:
+The model row compares the SystemVerilog model, fed by block benches at each corner, with the channel on the extracted core, and comes from the sign-off run of `.ci/run`; the mismatch row's extracted figure comes from `signoff sim signoff/laisense.toml mismatch --corner tt --samples 30`, which the sign-off run repeats. The logic rows hold at one setting, because no analog corner bears on them, and come from `signoff sim signoff/laisense.toml rtl reset flow`:
 
 | Figure | Limit | Value | Bench |
 |---|---|---|---|
@@ -69,11 +69,11 @@ The figures below have no locked row. They are the design's own aims, printed by
 
 The active current rose from 478 uA (schematic, before the repairs of doc/design_review.rst rows 14 to 24) to 762 uA at tt (extracted, `make corners`) when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator draws 477 uA of it (stab_int, idd_int_ua_iin_0, extracted, `make corners`). The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed and stand in signoff/pending. The worst of the 30 mismatch samples reads 0.90 %FS on the extracted core (`signoff sim signoff/laisense.toml mismatch --corner tt --samples 30`), within the design's own aim of 1.0 %FS, since the block bench takes the input stage against the current out of SENSE and no longer counts the sense device's loss at SENSE's level as leakage (doc/design_notes.md). doc/corners.md still holds the 1.13 %FS of the earlier block bench.
 
-At the four crossings of the ranges (slow and cold, fast and hot at 1.62 V, and R and C low and high against the transistors), every row is met on the extracted core ([doc/crossings.md](doc/crossings.md), `make crossings`). The thinnest figure there is the integrator's phase margin at ss, -40 C and 1.62 V with R and C low, 55.7 deg against 55. The swing limits moved to 0.885 and 0.05 VDD after the first crossing runs, which found them inside VINT's excursion at ff, 85 C and 1.62 V; the crossings stand in signoff/pending until their corners join the locked ones.
+At the four crossings of the ranges (slow and cold, fast and hot at 1.62 V, and R and C low and high against the transistors), every row is met on the extracted core ([doc/crossings.md](doc/crossings.md), `make crossings`). The thinnest figure there is the integrator's phase margin at ss, -40 C and 1.62 V with R and C low, 55.7 deg against 55. The swing limits moved to 0.885 and 0.05 VDD after the first crossing runs, which found them inside VINT's excursion at ff, 85 C and 1.62 V. The crossings are not locked corners, so they run in `make crossings` and not in CI.
 
-The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it took 22.8 to 23.6 CPU minutes a corner in an earlier `make corners` run, and 27.6 to 28.1 in the run behind the table, in which up to ten simulations shared the 8 cores; on the schematic it took 19.7 to 20.1 in that run. It stands in signoff/pending. The tighter XSPICE time-step tolerance that the retiming flip-flop needs adds about a third (see the design notes).
+The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it took 22.8 to 23.6 CPU minutes a corner in an earlier `make corners` run, and 27.6 to 28.1 in the run behind the table, in which up to ten simulations shared the 8 cores; on the schematic it took 19.7 to 20.1 in that run. It stands in signoff/pending. The tighter XSPICE time-step tolerance that the retiming flip-flop needs adds about a third, and the model bench runs the channel deck again at each corner. The attempts to cut it are recorded in the design notes.
 
-Rows that are not met, aims that are missed, and every part that is not built yet are listed with their reasons in [signoff/pending](signoff/pending). The design choices and the failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst). The runs at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), and the overload and long power-down records in [doc/records.md](doc/records.md).
+Every part of the specification is built. The aims that are missed and the missed stretch rows are listed with their best figures in [signoff/pending](signoff/pending), and their attempts are recorded under "Aims out of reach" in the design notes. The design choices and the failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst). The runs at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), and the overload and long power-down records in [doc/records.md](doc/records.md).
 
 ## Getting started
 

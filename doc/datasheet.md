@@ -96,20 +96,20 @@ Keep the capacitance at SENSE (the sense device, its wiring and any pad) below 9
 
 PD high turns off the bias, the amplifiers and the current cells, gates the clock at its first gate and clears the decimator. The sensed current keeps a path through the input device, and SENSE stays within the supply. The analog blocks then draw 1.29 uA at ff_hot, 1.98 V and 85 C (powerdown bench).
 
-After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with about 1.6 cycles of IDAC charge, so the first word reads low. The second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). IDAC itself settles within 0.25% of its final value only 700, 950 and 750 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
+After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. The second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). IDAC itself settles within 0.25% of its final value only 700, 950 and 750 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
 
 ![Wake-up at tt](plots/wakeup.png)
 
 ## Performance
 
-Every figure below is simulated in ngspice with SKY130's device models. "Extracted" means that the drawn core is simulated as Magic extracts it (capacitance only) with every other block as a schematic, "model" means the SystemVerilog model, and "RTL" and "flow" mean the decimator's logic simulation in Icarus and its OpenROAD flow. The binding rows come from the sign-off run, `signoff run signoff/laisense.toml`, in the CI run of this revision (`.ci/run`), which runs every bench at every corner that its row names. Figures in parentheses were printed by the same runs at corners where no row holds them. Noise is estimated from .noise, because ngspice has no periodic noise analysis.
+Every figure below is simulated in ngspice with SKY130's device models. "Extracted" means that the drawn core is simulated as Magic extracts it (capacitance only) with every other block as a schematic, "model" means the SystemVerilog model, and "RTL" and "flow" mean the decimator's logic simulation in Icarus and its OpenROAD flow. The binding rows come from the sign-off run, `signoff run signoff/laisense.toml`, in the CI run of this revision (`.ci/run`), which runs every bench at every corner that its row names. Figures in parentheses are given at corners where no row holds them, and come from `make corners` on the extracted core (doc/corners.md). Noise is estimated from .noise, because ngspice has no periodic noise analysis. The plots are drawn by `make plots` (tools/plot_datasheet.py) from the channel, model and noise runs of the sign-off run, and from `signoff sim signoff/laisense.toml supply --corner tt,ss_cold,ff_hot` for the supply rejection, which has no row.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.099 | 0.096 | 0.044 | extracted | channel |
 | Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.036 | 0.091 | 0.184 | extracted | channel |
 | Transfer error under mismatch, worst of 30 samples | at most 2.5 %FS | 0.90 (30 samples, sigma 0.25) | | | extracted, block benches and the model's equation | mismatch |
-| Model density against the transistors' corrected density | at most 0.5 %FS | MODEL_TT | MODEL_SS | MODEL_FF | model against extracted | model |
+| Model density against the transistors' corrected density | at most 0.5 %FS | 0.089 | 0.078 | 0.191 | model against extracted | model |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.11 | 3.76 | 2.78 | extracted | sense |
 | Input-referred noise, 10 kHz to 2.5 MHz, at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.0, 31.3 | (30.0, 30.2) | (32.1, 32.3) | extracted, .noise estimate | noise |
 | Wake-up, power-down release to a word within 1 LSB of its settled mean | at most 1000 ns (stretch 400) | 445 | 445 | 445 | extracted | channel |
@@ -160,7 +160,7 @@ Input-referred noise is estimated from .noise with the integrator's loop closed 
 
 ![Input-referred noise density](plots/noise.png)
 
-The input-referred supply current is the charge that a 1 V supply ripple puts on Cint, referred to the input as a current. Most of it comes through the IDAC line's mirror, above its filter's 1 MHz corner.
+The input-referred supply current is the charge that a 1 V supply ripple puts on Cint, referred to the input as a current. Most of it comes from the IBIAS pin, which the overlap of the bias cascodes couples to VDD and the mirrors multiply into IDAC. It peaks near the IDAC line filter's 1 MHz corner.
 
 ![Supply rejection](plots/supply.png)
 
@@ -178,7 +178,7 @@ model/laisense_model.sv is a real-number model of the channel. On every rising e
 | Cint | 8.039 pF | 9.071 pF | 7.069 pF |
 | Sense device's current lost at SENSE's level, 0 and 100 uA | -22.5, 8.7 nA | 667, 704 nA | -703, -676 nA |
 
-`make model` runs the model bench at every corner (signoff's `model` bench, tools/model_bench.py). It runs the block benches and the channel deck on the extracted core, writes the parameters, runs the model in Icarus for 16384 cycles at the current that the channel's sense device delivers at 10, 50 and 90 uA, corrects the count by the charge left on Cint, and prints the largest difference from the channel's corrected density. The model never takes a figure from the channel run. The agreement is MODEL_TT, MODEL_SS and MODEL_FF %FS at tt, ss_cold and ff_hot (the sign-off run). The bench takes MODEL_CPU CPU minutes a corner, almost all of it in the channel deck.
+`make model` runs the model bench at every corner (signoff's `model` bench, tools/model_bench.py). It runs the block benches and the channel deck on the extracted core, writes the parameters, runs the model in Icarus for 16384 cycles at the current that the channel's sense device delivers at 10, 50 and 90 uA, corrects the count by the charge left on Cint, and prints the largest difference from the channel's corrected density. The model never takes a figure from the channel run. The agreement is 0.089, 0.078 and 0.191 %FS at tt, ss_cold and ff_hot (the sign-off run). The bench takes 29 CPU minutes a corner, almost all of it in the channel deck.
 
 The model also serves records too long for transistors. `make envelope` runs it with a random envelope at 3.84 Mcps and gives the word's in-band quantization floor (doc/records.md).
 

@@ -144,3 +144,30 @@ IDAC must settle within 0.25% of its final value 400 ns after release, and befor
 | The boost sink's L from 4.8 to 5.6, and other cascode widths | ff_hot moved between 625 and 1025 ns, with the other corners no better |
 
 The slower IBIAS and PGATE lines of the noise and supply attempts above made it worse in every case (875 to 1225 ns).
+
+### Channel bench CPU time
+
+The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it takes 23 to 28 CPU minutes. In a 1.2 us scratch copy of the deck at tt there are 3510 equations, about 138 accepted and 47 rejected time points a cycle (all rejections on truncation error, none on convergence), and device evaluation takes 79% of the time at about 3.8 ms an iteration. Steps of 10 to 100 ps fill about 4 ns after every clock edge, and only 187 steps sit at the 2 ns cap, so neither the maximum step (at most about 3% fewer points) nor the saved vectors matter. The attempts:
+
+| Attempt | CPU | Figures | Verdict |
+|---|---|---|---|
+| `xtrtol=7`, a 2 ns maximum step and a shorter plan (Benches and run time above) | 5.4 to 8.3 min at tt, before the repaired blocks | The retiming flip-flop missed a decision at ss_cold | `xtrtol=3` kept, a third slower |
+| `method=gear` with `xtrtol=7` (scratch copy, tt) | 266 s against 212 s | More iterations and rejected points | Rejected |
+| `itl4=30`, and abstol 1e-10 with vntol 1e-5 (scratch copy, tt) | no gain | Identical time points | Rejected |
+| Device bypass (`bypass=1`), full deck | 19.1 min against 28.5 min at ss_cold, run side by side (17.6 min at tt) | late_decisions 0, retime margin within 0.04 ns, transfer error 0.0186 and 0.0842 %FS against 0.0100 and 0.076, but the 50 uA segment's error moved by 0.023 and 0.039 %FS | Not adopted: the segment errors moved, and it was not run at ff_hot |
+| Device bypass with `xtrtol=5`, full deck at tt | 13.4 min | The 90 uA segment's error moved from +0.007 to +0.171 %FS | Rejected |
+
+These runs used a trial decimator that counted from the fifth edge (see the wake-up attempts below), which does not change the analog time steps. The best figure, 19.1 CPU minutes, is still almost four times the budget, because the whole channel, with the drawn core extracted and the kit's standard cells in transistors, is solved at about 140 time points a cycle for 357 cycles.
+
+### Wake-up stretch
+
+The wake-up row (1000 ns) is met with 445 ns at every corner, but the stretch bar of 400 ns needs the first word, which appears about 250 ns after the release, within 1 LSB of the settled mean. At 50 uA it reads 1 against 3.6 at tt. SUM, Cint and the comparator are all released on the fourth edge, and SUM then falls about 0.78 V from its power-down level through Cint, which leaves -0.3 to -0.5 V on Cint (1.1 to 1.6 IDAC pulses of charge). The loop has no leakage, so only the input works that charge off, and the first window also holds two samples taken before the first decision. The attempts, on scratch copies with the channel bench (extracted core):
+
+| Attempt | First words after the cold and the warm release | Wake-up tt / ss_cold / ff_hot | Verdict |
+|---|---|---|---|
+| The decimator counts from the fifth edge, so that its first window holds the first eight decisions | 2 4 4 at tt | 495 ns at tt, full bench | Rejected: the release charge stays, and the second word comes 50 ns later |
+| The comparator clocked first on the fifth edge | 2 3 4 at tt | 445 ns at tt, shortened deck | Rejected: the release charge stays |
+| SUM's pull-up and the integrator's output stage released on the second edge, with Cint still shorted until the fourth, so that the output stage brings SUM to VREF as a follower (Cint then holds +7 to +49 mV at the fourth edge) | 3 3 4 and 3 3 4 at tt, 3 3 3 and 3 3 3 at ss_cold, 3 3 4 and 2 4 4 at ff_hot | 245 / 245 / 445 ns, full bench at every corner | Stretch still missed after the warm release at ff_hot. Every row met, transfer error 0.0065 / 0.080 / 0.175 %FS, retime margin 2.03 / 2.20 / 1.45 ns, IDAC settling 700 / 975 / 775 ns |
+| The same, with Cint released on the falling edge before the fourth, so that it holds half a cycle of input at the first decision | 3 3 and 3 3 at tt and ff_hot | shortened deck only | Not adopted: not yet run on the full bench at every corner |
+
+The best figure on the full bench is 245 ns at tt and ss_cold and 445 ns at ff_hot (the third attempt). The last attempt is the candidate for a later change, and it must then pass the full channel, idac_wake, powerdown and swing benches at every corner.
