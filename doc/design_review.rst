@@ -166,9 +166,8 @@ so, and its figure stands in ``signoff/pending``.
        Gm was 1.3 to 1.9 mS, and SUM stepped 70 to 95 mV at each IDAC edge, reaching SENSE as
        4.5 to 9 mV of ripple.
      - costs transfer error and SENSE ripple
-     - A two-stage OTA with Miller compensation, a class-A output stage with more than 0.35 V
-       of saturation margin over VINT's range, and 3 pF of MIM at SUM. SUM's largest step
-       within a cycle is 16 to 25 mV.
+     - A two-stage OTA with Miller compensation, its output stage class AB (row 27), and 3 pF
+       of MIM at SUM. SUM's largest step within a cycle is 19 to 26 mV.
      - ``channel`` and ``swing`` (sum_step_mv), ``stab_int`` at every corner
    * - 19
      - The keep-alive feed and twin were low-Vt devices of 3.2 um2, about 0.3 %FS of mismatch
@@ -194,7 +193,7 @@ so, and its figure stands in ``signoff/pending``.
      - costs wake-up
      - PD parks the line 0.3 V above its working level, the boost diode is made of reference
        fingers, and the boost sink's own channel charge cancels most of the release kick. IDAC
-       settles within 0.25% in 700 to 950 ns on the extracted core. The aim of 400 ns, and of
+       settles within 0.25% in 725 to 975 ns on the extracted core. The aim of 400 ns, and of
        settling before READY at ss_cold, is missed.
      - ``idac_wake`` at every corner (printed, no row); the miss stands in ``signoff/pending``
    * - 22
@@ -228,7 +227,7 @@ so, and its figure stands in ``signoff/pending``.
        bench stopped, as its 40-cycle hold at 0 uA was too short for VINT to reach the low
        limit.
      - costs transfer error at low supply
-     - The taps sit at 0.885 and 0.05 VDD. The limits stand 120 to 382 mV outside VINT's
+     - The taps sit at 0.885 and 0.05 VDD. The limits stand 113 to 372 mV outside VINT's
        excursion at the four crossings. The swing bench holds 0 uA for 80 cycles. In the
        channel's overload steps VINT still runs past the limits towards the rails, and
        recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA.
@@ -245,3 +244,9 @@ so, and its figure stands in ``signoff/pending``.
        At ss_cold and ff_hot the block figures still read 0.74 and 0.66 %FS against the
        channel's 0.09 and 0.18, through a leakage figure that the channel does not show.
      - ``mismatch`` at every corner and with 30 samples at tt
+   * - 27
+     - With IDAC dumped, which stab_int never simulated, the class-A output stage sourced
+       Cint's current and the margin fell to 41.9 deg.
+     - breaks pm_integrator
+     - A class-AB output stage, 1 pF Miller on each gate.
+     - ``stab_int``, both states, every corner

@@ -13,8 +13,8 @@ XPCR VBQ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 XPCB VBP VBP VBQ VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ cascode replica
 
 * first stage, recycling folded cascode
-* INM drives the A and B halves that fold into GO's source side, so GO rises with SUM and the
-* inverting output stage closes the loop.
+* INM drives the A and B halves that fold into the output branch's source side, so GP and GN
+* rise with SUM and the inverting output stage closes the loop.
 XN1A X INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.5 ad=4.87 as=4.87 pd=34.4 ps=34.4    $ low Vt keeps the tail in saturation at VREF 0.77 V
 XN1B DP1 INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.5 ad=4.87 as=4.87 pd=34.4 ps=34.4  $ same as XN1A
 XN2A Y VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.5 ad=4.87 as=4.87 pd=34.4 ps=34.4   $ same as XN1A
@@ -27,26 +27,45 @@ XP4B DPX2 DP2 VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.25 ad=1.62 as=1.62 pd=12
 XPC4 DP2 VBP DPX2 VDD sky130_fd_pr__pfet_01v8 w=6.16 l=0.25 ad=1.79 as=1.79 pd=13.1 ps=13.1     $ same as XPC3
 XP4A X DP2 VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=0.25 ad=6.5 as=6.5 pd=45.6 ps=45.6          $ same as XP3A
 XPC1 NL VBP X VDD sky130_fd_pr__pfet_01v8 w=18.8 l=0.25 ad=5.45 as=5.45 pd=38.4 ps=38.4         $ folded cascode
-XPC2 GO VBP Y VDD sky130_fd_pr__pfet_01v8 w=18.8 l=0.25 ad=5.45 as=5.45 pd=38.4 ps=38.4         $ same as XPC1
+XPC2 GP VBP Y VDD sky130_fd_pr__pfet_01v8 w=18.8 l=0.25 ad=5.45 as=5.45 pd=38.4 ps=38.4         $ same as XPC1
 XNC1 NL VBN NM1 VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.25 ad=2.72 as=2.72 pd=19.6 ps=19.6       $ low-voltage cascode mirror
-XNC2 GO VBN NM2 VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.25 ad=2.72 as=2.72 pd=19.6 ps=19.6       $ same as XNC1
+XNC2 GN VBN NM2 VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.25 ad=2.72 as=2.72 pd=19.6 ps=19.6       $ same as XNC1
 XNM1 NM1 NL VSS VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.6 ps=19.6        $ 40 uA, 55 mV above Vdsat at tt
 XNM2 NM2 NL VSS VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.6 ps=19.6        $ same as XNM1
 
-* output stage
-* A single folded-cascode stage had to carry the ramp current of Cint and a 2.5 pF load
-* through its own transconductance, so SUM stepped by that current over gm at each IDAC
-* edge. Here the first stage only feeds Cc, and SUM moves by the ramp current times
-* Cc/(Cint gm1), which is a few mV.
-XOUT VINT GO VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.9 pd=68.6 ps=103     $ 240 uA at rest, short and wide for gm2 and the second pole
-XOSRC VINT IBO VDD VDD sky130_fd_pr__pfet_01v8 w=208 l=0.5 nf=8 ad=30.2 as=35.2 pd=221 ps=258   $ 26x XPREF, covers the 105 uA ramp into Cint and the input stage's transient
-XRZ GO GZ VSS sky130_fd_pr__res_high_po w=0.69 l=1                                              $ 1 kOhm moves the Miller zero into the left half plane
-XCC1 GZ VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                           $ Cc, 1 pF in two Cint units
-XCC2 GZ VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* output stage, class AB
+* A class-A stage with a fixed pull-up lost its transconductance while it sourced Cint's
+* current with IDAC in the dump node. Here a floating pair (XFN, XFP) between the two cascode
+* drains sets both output gates, so gm stays near gm_n + gm_p whichever way the stage drives.
+* The two bias stacks copy the loops VGS(XOUT) + VGS(XFN) and VSG(XOUTP) + VSG(XFP) at 9 uA
+* a finger, which puts 180 uA through the output at rest at tt (120 at ss_cold, 230 at ff_hot,
+* where the output's drain voltage and shared fingers lift it above 16 x 9 uA).
+XOUT VINT GN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2         $ regular Vt, leaks 0.2 nA against 270 nA for low Vt with VINT at VDD in power-down
+XOUTP VINT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2  $ low Vt leaves GP 0.2 V above GN at ss_cold, narrow so GP stays below the cascode at ff_hot
+XFN GP FNG GN VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2        $ low Vt, works with 0.2 V across it
+XFP GN FPG GP GP sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2            $ own well on GP, L = 1 keeps its leakage with VDD across it in power-down to tens of nA
+XBN1 VBF IBO VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.09 as=2.09 pd=15 ps=15                 $ 9 uA into the NMOS stack
+XBN2 VBF VBF NS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6            $ one finger of XFN
+XBN3 NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ one finger of XOUT
+XBP1 VBFP TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78        $ 1.8x XNTB, 9 uA out of the PMOS stack
+XBP2 VBFP VBFP PS PS sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6             $ one finger of XFP, own well
+XBP3 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ one finger of XOUTP
+
+* Miller compensation, 1 pF on each gate
+* With 1.5 pF the margin fell to 50 deg at ss with R and C low, the corner where the loop is
+* fastest and the zeros lowest.
+XRZN GN GZN VSS sky130_fd_pr__res_high_po w=0.69 l=2                                                 $ 1.5 kOhm
+XCCN1 GZN VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCCN2 GZN VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XRZP GP GZP VSS sky130_fd_pr__res_high_po w=0.69 l=4                                                 $ 2.4 kOhm
+XCCP1 GZP VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCCP2 GZP VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * power-down switches
-* PDS holds GO low through power-down and the four wake-up cycles, so the output stage
-* stays off while the core pulls SUM and VINT up.
+* PDS holds GN low and GP high through power-down and the four wake-up cycles, so the output
+* stage stays off while the core pulls SUM and VINT up. The floating pair's gates are
+* switched off the stacks and clamped at the same time, which keeps it from shorting the two
+* clamps, and the stacks stay biased so the pair is back within about 10 ns of release.
 XPD1 IBO PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
 XPD2 DP1 PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
 XPD3 DP2 PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
@@ -54,13 +73,21 @@ XPD4 VBP PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XND1 TAILG PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 XND2 VBN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum
 XND3 NL PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum
-XND5 GO PDS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum
+XND5 GN PDS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum
+XPD6 GP PDSB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum
+XSN VBF PDS FNG VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ passes VBF, 1.14 V or more
+XSP VBFP PDSB FPG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ passes VBFP, 1.11 V or less
+XND7 FNG PDS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum
+XPD8 FPG PDSB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
+XND6 VBF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum
+XPD7 VBFP PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 
 * swing limit
 * Past VLH (below VLL) a pair steers its 20 uA (25 uA) into LDH (LN). Above a 3 uA dead zone that
-* current is mirrored into GO, up (down) to pull VINT back, and it only ever acts against
-* the outward drive. Below the range SUM drifts far above VREF and the first stage can
-* push about 160 uA into GO, so the low mirror reaches 260 uA. Above the range the SUM
+* current is mirrored into GN (out of GP) to pull VINT back, and it only ever acts against
+* the outward drive. The mirrors take the gate with more headroom for their drains, and the
+* floating pair carries their pull to the other gate. Below the range SUM drifts far above
+* VREF and the first stage can push about 160 uA into the gates, so the low mirror reaches 260 uA. Above the range the SUM
 * clamp bounds the drive, and the high mirror reaches 150 uA.
 * The pair gates on VINT stay small: VLH and VLL are taps of the VREF divider.
 XLH1 LDH VINT LHT VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6              $ wide for a sharp split
@@ -68,13 +95,13 @@ XLH2 VDD VLH LHT VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 
 XLHT LHT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4x XNCB, 20 uA
 XLDH LDH LDH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ low Vt leaves XLH1 room to conduct with VINT near VDD
 XLTH LDH IBO VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38           $ 3 uA dead zone, takes the pair's tail of current inside the normal range
-XLMH GO LDH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=20.6 ps=41.2      $ 9x
+XLMH GN LDH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=20.6 ps=41.2      $ 9x
 XLL1 LN VINT LLT VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6           $ low Vt keeps XPB5 out of triode with its gate near 0.25 V at ss_cold
 XLL2 VSS VLL LLT VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6           $ same as XLL1
 XPB5 LLT IBO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6                 $ 25 uA
 XLTL LN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.122 as=0.122 pd=1.42 ps=1.42           $ 3 uA dead zone, as XLTH
 XLN LN LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ low Vt keeps LN low, so XLL1 stays saturated with VINT near VSS
-XLML GO LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.4 pd=51.5 ps=77.2       $ 12x
+XLML GP LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.4 pd=51.5 ps=77.2       $ 12x
 XPD5 LDH PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum
 XND4 LN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ minimum
 
@@ -123,8 +150,16 @@ CWDP2 DP2 VSS 2f
 CWDPX1 DPX1 VSS 1f
 CWDPX2 DPX2 VSS 1f
 CWNL NL VSS 3f
-CWGO GO VSS 5f
-CWGZ GZ VSS 3f
+CWGN GN VSS 5f
+CWGP GP VSS 5f
+CWGZN GZN VSS 3f
+CWGZP GZP VSS 3f
+CWVBF VBF VSS 2f
+CWVBFP VBFP VSS 2f
+CWNS NS VSS 1f
+CWPS PS VSS 1f
+CWFNG FNG VSS 2f
+CWFPG FPG VSS 2f
 CWTAIL TAIL VSS 3f
 CWTAILG TAILG VSS 10f
 CWVBN VBN VSS 10f

@@ -40,6 +40,23 @@ def test_missed_binding_row_is_a_failure():
     assert problems[0].startswith("row noise, missed")
 
 
+def test_met_row_of_a_bench_without_corners_is_no_failure():
+    output = "rtl tt: failures=0\nrow logic_bench, met: 0 (at most 0) at tt\n"
+    assert sweep.failures_of(finished(output, bench="rtl"), set()) == []
+
+
+def test_missed_row_of_a_bench_without_corners_is_a_failure():
+    output = "rtl tt: failures=3\nrow logic_bench, missed: 3 (at most 0) at tt\n"
+    assert sweep.failures_of(finished(output, bench="rtl"), set()) == ["row logic_bench, missed: 3 (at most 0) at tt"]
+
+
+def test_benches_without_corners_run_once():
+    runs = sweep.plan("corners")
+    assert [run.corner for run in runs if run.bench == "rtl"] == ["tt"]
+    assert [run.corner for run in runs if run.bench == "channel"] == sweep.CORNERS
+    assert [run.samples for run in runs if run.bench == "mismatch"] == [0, 0, 0, sweep.MISMATCH_SAMPLES]
+
+
 def test_unmeasured_row_is_a_failure():
     output = "channel tt: cint_pf=8.0\nrow wakeup, not measured: 1 of 1 runs gave no value\n"
     assert sweep.failures_of(finished(output, bench="channel"), set()) == ["row wakeup, not measured: "

@@ -91,7 +91,7 @@ def failures_of(run, stretch):
             problems.append(f"unread row line: {row}")
             continue
         name, status = match.groups()
-        if status.startswith("met ") or name in stretch:
+        if re.match(r"met( on [^:]*)?: ", status) or name in stretch:
             continue
         problems.append(row)
     return problems
@@ -119,11 +119,12 @@ def execute(run, base):
 def plan(mode):
     """The runs of a sweep."""
     with open(os.path.join(ROOT, CONFIG), "rb") as handle:
-        benches = [bench["name"] for bench in tomllib.load(handle).get("bench", [])]
+        benches = tomllib.load(handle).get("bench", [])
     if mode == "corners":
         # the mismatch bench runs once at each corner on the nominal draw, and 30 times at tt
-        runs = [Run(CONFIG, bench, corner, samples=0 if bench == "mismatch" else None)
-                for bench in benches for corner in CORNERS]
+        # A bench on which no corner bears runs once.
+        runs = [Run(CONFIG, bench["name"], corner, samples=0 if bench["name"] == "mismatch" else None)
+                for bench in benches for corner in (CORNERS[:1] if "no_corners" in bench else CORNERS)]
         runs.append(Run(CONFIG, "mismatch", "tt", samples=MISMATCH_SAMPLES, label="tt_30_samples"))
         return runs
     if mode == "crossings":

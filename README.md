@@ -26,19 +26,19 @@ Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 
 
 | Figure | Limit | Schematic tt / ss_cold / ff_hot | Extracted tt / ss_cold / ff_hot | Margin | Bench |
 |---|---|---|---|---|---|
-| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.076 / 0.081 / 0.096 | 0.099 / 0.096 / 0.044 | 0.40 LSB | channel |
-| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.020 / 0.073 / 0.190 | 0.036 / 0.091 / 0.184 | 2.32 %FS | channel |
-| Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.44 (earlier block bench) | 0.90 | 1.60 %FS | mismatch (block figures and the model equation) |
+| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.049 / 0.044 / 0.045 | 0.050 / 0.096 / 0.044 | 0.40 LSB | channel |
+| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.053 / 0.115 / 0.180 | 0.014 / 0.099 / 0.211 | 2.29 %FS | channel |
+| Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.14 | 0.90 | 1.60 %FS | mismatch (block figures and the model equation) |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.18 / 3.50 / 2.98 | 3.11 / 3.76 / 2.78 | 11.2 mV | sense; core_sense in signoff/laisense_core.toml |
 | Input-referred noise, 10 kHz to 2.5 MHz, tt at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.1, 31.4 | 31.0, 31.3 | 8.7 nA (stretch missed by 6.3) | noise |
 | Wake-up, worse of a cold release and a release after 1 us of PD | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
-| Power-down supply current at ff_hot, sensed current excluded | at most 2 uA | 1.27 | 1.29 | 0.71 uA | powerdown |
-| Active supply current at tt, sensed current excluded | at most 850 uA | 768 | 762 | 88 uA | channel |
-| Phase margin of the integrator, worst over Iin 0 to 100 uA | at least 55 deg | 63.4 / 65.9 / 58.9 | 63.4 / 66.0 / 58.8 | 3.8 deg | stab_int |
+| Power-down supply current at ff_hot, sensed current excluded | at most 2 uA | 1.32 | 1.34 | 0.66 uA | powerdown |
+| Active supply current at tt, sensed current excluded | at most 850 uA | 721 | 713 | 137 uA | channel |
+| Phase margin of the integrator, worst over both steering states, Iin 0 to 120 uA and VINT 0.45 V either side of SUM | at least 55 deg | 81.2 / 80.4 / 78.8 | 81.1 / 80.3 / 78.7 | 23.7 deg | stab_int |
 | Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 69.9 / 69.7 / 68.6 | 71.2 / 71.8 / 70.0 | 15.0 deg | stab_rgc |
-| Model density against the transistors' corrected density at 10, 50 and 90 uA | at most 0.5 %FS | | 0.089 / 0.078 / 0.191 | 0.31 %FS | model (`make model`, model against the extracted core) |
+| Model density against the transistors' corrected density at 10, 50 and 90 uA | at most 0.5 %FS | | 0.089 / 0.092 / 0.146 | 0.35 %FS | model (`make model`, model against the extracted core) |
 
-The model row compares the SystemVerilog model, fed by block benches at each corner, with the channel on the extracted core, and comes from the sign-off run of `.ci/run`; the mismatch row's extracted figure comes from `signoff sim signoff/laisense.toml mismatch --corner tt --samples 30`, which the sign-off run repeats. The logic rows hold at one setting, because no analog corner bears on them, and come from `signoff sim signoff/laisense.toml rtl reset flow`:
+The model row compares the SystemVerilog model, fed by block benches at each corner, with the channel on the extracted core. Its figures and the mismatch row's extracted figure come from the same `make corners` run, and the sign-off run of `.ci/run` repeats them. The logic rows hold at one setting, because no analog corner bears on them, and come from `signoff sim signoff/laisense.toml rtl reset flow`:
 
 | Figure | Limit | Value | Bench |
 |---|---|---|---|
@@ -53,25 +53,25 @@ The figures below have no locked row. They are the design's own aims, printed by
 | Figure | Aim | Extracted tt / ss_cold / ff_hot | Bench |
 |---|---|---|---|
 | Decisions that reach BIT a cycle late | 0 | 0 / 0 / 0 | channel (late_decisions) |
-| Margin of the retiming clock over the comparator's latch | at least 1 ns | 1.68 / 1.90 / 1.18 ns | channel (retime_margin_ns) |
-| Largest step of SUM within a cycle | at most 30 mV | 18.3 / 16.0 / 24.5 mV | channel (sum_step_mv) |
-| Swing limits outside VINT's excursion, high and low | at least 100 mV | 292 and 286 / 260 and 259 / 286 and 301 mV | swing |
+| Margin of the retiming clock over the comparator's latch | at least 1 ns | 1.67 / 1.79 / 1.17 ns | channel (retime_margin_ns) |
+| Largest step of SUM within a cycle | at most 30 mV | 20.4 / 19.4 / 25.7 mV | channel (sum_step_mv) |
+| Swing limits outside VINT's excursion, high and low | at least 100 mV | 293 and 283 / 258 and 252 / 282 and 293 mV | swing |
 | IBP and IBO | within 5% of 10 uA | 10.02 and 10.01 / 10.00 and 9.99 / 10.03 and 10.02 uA | bias |
 | IDAC at SUM's level | within 0.3% of 100 uA | 99.98 / 99.81 / 100.18 uA | bias, mismatch |
 | Input-referred supply current, worst of 100 kHz, 1 MHz and 2.5 MHz | at most 10 uA/V | 6.6 / 15.3 / 5.5 uA/V (missed at ss_cold) | supply |
-| IDAC within 0.25% of its final value after release | within 400 ns, and before READY (850 ns) | 700 / 950 / 750 ns (missed) | idac_wake |
+| IDAC within 0.25% of its final value after release | within 400 ns, and before READY (850 ns) | 725 / 975 / 775 ns (missed) | idac_wake |
 | Phase margin of the dump-node servo | at least 55 deg | 84.1 / 85.3 / 84.1 deg | stab_dump |
 | SENSE level at 50 uA (reported) | | 0.600 / 0.531 / 0.668 V | channel |
-| SENSE minimum during wake-up (reported) | | 0.559 / 0.455 / 0.637 V | channel |
+| SENSE minimum during wake-up (reported) | | 0.557 / 0.462 / 0.633 V | channel |
 | IBIAS pin level (reported) | | 0.620 / 0.673 / 0.575 V | channel |
 | Cint from the replica MIM (reported) | | 8.04 / 9.07 / 7.07 pF | channel |
 | Area of the drawn core (reported) | | 99.7 um x 70.9 um, 7070 um2 | signoff/laisense_core.toml |
 
-The active current rose from 478 uA (schematic, before the repairs of doc/design_review.rst rows 14 to 24) to 762 uA at tt (extracted, `make corners`) when the bias block's IBP and IBO sinks were brought to their 10 uA, and the two-stage integrator draws 477 uA of it (stab_int, idd_int_ua_iin_0, extracted, `make corners`). The integrator's phase margin at ff_hot is the thinnest binding margin. The stretch rows for noise and wake-up are missed and stand in signoff/pending. The worst of the 30 mismatch samples reads 0.90 %FS on the extracted core (`signoff sim signoff/laisense.toml mismatch --corner tt --samples 30`), within the design's own aim of 1.0 %FS, since the block bench takes the input stage against the current out of SENSE and no longer counts the sense device's loss at SENSE's level as leakage (doc/design_notes.md). doc/corners.md still holds the 1.13 %FS of the earlier block bench.
+The active current is 713 uA at tt (extracted, `make corners`). The integrator draws 407 uA of it with IDAC into SUM at 0 uA (stab_int, idd_int_ua_sum, extracted, `make corners`), against 477 uA with the class-A output stage that the class-AB stage replaced. The integrator's phase margin is the worst over both steering states of IDAC, since its output stage sinks Cint's current in one and sources it in the other. Each state also has a row of the project's own (pm_integrator_sum and pm_integrator_dump in signoff/laisense.toml), with 83.5 / 82.5 / 80.6 deg into SUM and 81.1 / 80.3 / 78.7 deg dumped. The stretch rows for noise and wake-up are missed and stand in signoff/pending. The worst of the 30 mismatch samples reads 0.90 %FS on the extracted core, within the design's own aim of 1.0 %FS, since the block bench takes the input stage against the current out of SENSE and no longer counts the sense device's loss at SENSE's level as leakage (doc/design_notes.md).
 
-At the four crossings of the ranges (slow and cold, fast and hot at 1.62 V, and R and C low and high against the transistors), every row is met on the extracted core ([doc/crossings.md](doc/crossings.md), `make crossings`). The thinnest figure there is the integrator's phase margin at ss, -40 C and 1.62 V with R and C low, 55.7 deg against 55. The swing limits moved to 0.885 and 0.05 VDD after the first crossing runs, which found them inside VINT's excursion at ff, 85 C and 1.62 V. The crossings are not locked corners, so they run in `make crossings` and not in CI.
+At the four crossings of the ranges (slow and cold, fast and hot at 1.62 V, and R and C low and high against the transistors), every row is met on the extracted core ([doc/crossings.md](doc/crossings.md), `make crossings`). The thinnest phase margin there is the integrator's, 67.3 deg at ss, -40 C and 1.62 V with R and C low. The integrator's margin was also run once at the twelve crossings of 1.62 and 1.98 V with -40 and 85 C at tt, ss_cold and ff_hot, where it reads 74.2 to 86.8 deg (`signoff sim signoff/laisense.toml stab_int --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,85`). The swing limits moved to 0.885 and 0.05 VDD after the first crossing runs, which found them inside VINT's excursion at ff, 85 C and 1.62 V. The crossings are not locked corners, so they run in `make crossings` and not in CI.
 
-The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it took 22.8 to 23.6 CPU minutes a corner in an earlier `make corners` run, and 27.6 to 28.1 in the run behind the table, in which up to ten simulations shared the 8 cores; on the schematic it took 19.7 to 20.1 in that run. It stands in signoff/pending. The tighter XSPICE time-step tolerance that the retiming flip-flop needs adds about a third, and the model bench runs the channel deck again at each corner. The attempts to cut it are recorded in the design notes.
+The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it took 7.4 to 9.6 CPU minutes a corner in the run behind the table, in which up to four simulations shared the 8 cores, against 22.8 to 28.1 with the class-A integrator output stage. It stands in signoff/pending. The tighter XSPICE time-step tolerance that the retiming flip-flop needs adds about a third, and the model bench runs the channel deck again at each corner. The attempts to cut it are recorded in the design notes.
 
 Every part of the specification is built. The aims that are missed and the missed stretch rows are listed with their best figures in [signoff/pending](signoff/pending), and their attempts are recorded under "Aims out of reach" in the design notes. The design choices and the failures met on the way are in [doc/design_notes.md](doc/design_notes.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst). The runs at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md), and the overload and long power-down records in [doc/records.md](doc/records.md).
 

@@ -20,8 +20,8 @@ Command: `signoff sim benches/records.toml bias --corner ss_cold_rc_nominal --ou
 | ibp_ua | 10.002 | 10.024 | 10.002 | 10.033 |
 | ibo_ua | 9.9901 | 10.01 | 9.9901 | 10.021 |
 | idac_ua | 99.813 | 100 | 99.813 | 100.18 |
-| sum_v | 0.7681 | 0.76801 | 0.76783 | 0.93937 |
-| CPU time of the run, s | 15 | 15 | 17 | 14 |
+| sum_v | 0.76817 | 0.76886 | 0.7679 | 0.9404 |
+| CPU time of the run, s | 6 | 6 | 6 | 7 |
 
 ## sense
 
@@ -31,12 +31,12 @@ Command: `signoff sim benches/records.toml sense --corner ss_cold_rc_nominal --o
 |---|---|---|---|---|
 | sense_max | 0.53376 | 0.54575 | 0.53421 | 0.67224 |
 | sense_min | 0.53027 | 0.5413 | 0.53102 | 0.66891 |
-| sense_level_v | 0.53118..0.53118 | 0.54248..0.54248 | 0.53185..0.53185 | 0.66976..0.66976 |
-| deviation_mv | 3.4897 | 4.4463 | 3.1906 | 3.33 |
-| CPU time of the run, s | 165 | 84 | 194 | 97 |
+| sense_level_v | 0.53118..0.53118 | 0.54249..0.54249 | 0.53185..0.53185 | 0.66976..0.66976 |
+| deviation_mv | 3.4898 | 4.4461 | 3.1906 | 3.33 |
+| CPU time of the run, s | 42 | 28 | 41 | 39 |
 
-- slow_cold: row sense_deviation, met on the schematic: 3.4897 mV (at most 15) at ss_cold_rc_nominal
-- fast_hot_low_supply: row sense_deviation, met on the schematic: 4.4463 mV (at most 15) at ff_hot vdd=1.62
+- slow_cold: row sense_deviation, met on the schematic: 3.4898 mV (at most 15) at ss_cold_rc_nominal
+- fast_hot_low_supply: row sense_deviation, met on the schematic: 4.4461 mV (at most 15) at ff_hot vdd=1.62
 - slow_passives_low: row sense_deviation, met on the schematic: 3.1906 mV (at most 15) at ss_rc_low
 - fast_passives_high: row sense_deviation, met on the schematic: 3.33 mV (at most 15) at ff_rc_high
 
@@ -46,31 +46,31 @@ Command: `signoff sim benches/records.toml stab_rgc --corner ss_cold_rc_nominal 
 
 | Figure | ss_cold_rc_nominal | ff_hot vdd=1.62 | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| ugf | 3.1105e+06..3.446e+06 | 2.6828e+06..2.979e+06 | 3.3886e+06..3.7839e+06 | 2.5554e+06..2.7735e+06 |
-| phase_ugf | -109.81..-94.756 | -110.11..-95.395 | -111.85..-95.734 | -106.23..-95.458 |
-| gain_1k | 27.135..29.368 | 26.826..29.282 | 27.927..30.18 | 30.12..30.458 |
-| pm_iin_0 | 70.19 | 69.886 | 68.151 | 73.767 |
-| ugf_mhz_iin_0 | 3.1105 | 2.6828 | 3.3886 | 2.5554 |
-| gain_1k_db_iin_0 | 29.368 | 29.282 | 30.18 | 30.316 |
-| pm_iin_5u | 76.927 | 75.869 | 75.299 | 77.931 |
-| ugf_mhz_iin_5u | 3.3236 | 2.8636 | 3.6407 | 2.6652 |
-| gain_1k_db_iin_5u | 29.22 | 29.174 | 30.029 | 30.448 |
-| pm_iin_20u | 81.935 | 80.963 | 80.719 | 81.803 |
-| ugf_mhz_iin_20u | 3.4235 | 2.9604 | 3.7567 | 2.7435 |
-| gain_1k_db_iin_20u | 28.684 | 28.627 | 29.489 | 30.458 |
-| pm_iin_50u | 84.138 | 83.355 | 83.096 | 83.667 |
-| ugf_mhz_iin_50u | 3.446 | 2.979 | 3.7839 | 2.7692 |
-| gain_1k_db_iin_50u | 27.958 | 27.804 | 28.757 | 30.328 |
-| pm_iin_100u | 85.244 | 84.605 | 84.266 | 84.542 |
-| ugf_mhz_iin_100u | 3.4447 | 2.9697 | 3.7832 | 2.7735 |
-| gain_1k_db_iin_100u | 27.135 | 26.826 | 27.927 | 30.12 |
-| pm_deg | 70.19 | 69.886 | 68.151 | 73.767 |
-| CPU time of the run, s | 57 | 33 | 58 | 30 |
+| ugf | 3.1102e+06..3.4457e+06 | 2.6826e+06..2.9792e+06 | 3.3883e+06..3.7836e+06 | 2.5553e+06..2.7736e+06 |
+| phase_ugf | -109.82..-94.768 | -110.12..-95.414 | -111.85..-95.746 | -106.24..-95.471 |
+| gain_1k | 27.135..29.368 | 26.825..29.281 | 27.927..30.18 | 30.118..30.457 |
+| pm_iin_0 | 70.185 | 69.877 | 68.146 | 73.759 |
+| ugf_mhz_iin_0 | 3.1102 | 2.6826 | 3.3883 | 2.5553 |
+| gain_1k_db_iin_0 | 29.368 | 29.281 | 30.18 | 30.314 |
+| pm_iin_5u | 76.919 | 75.856 | 75.291 | 77.922 |
+| ugf_mhz_iin_5u | 3.3233 | 2.8635 | 3.6404 | 2.6651 |
+| gain_1k_db_iin_5u | 29.22 | 29.173 | 30.029 | 30.446 |
+| pm_iin_20u | 81.925 | 80.948 | 80.708 | 81.792 |
+| ugf_mhz_iin_20u | 3.4232 | 2.9604 | 3.7564 | 2.7434 |
+| gain_1k_db_iin_20u | 28.684 | 28.626 | 29.489 | 30.457 |
+| pm_iin_50u | 84.128 | 83.338 | 83.084 | 83.654 |
+| ugf_mhz_iin_50u | 3.4457 | 2.9792 | 3.7836 | 2.7692 |
+| gain_1k_db_iin_50u | 27.958 | 27.803 | 28.757 | 30.327 |
+| pm_iin_100u | 85.232 | 84.586 | 84.254 | 84.529 |
+| ugf_mhz_iin_100u | 3.4445 | 2.97 | 3.7829 | 2.7736 |
+| gain_1k_db_iin_100u | 27.135 | 26.825 | 27.927 | 30.118 |
+| pm_deg | 70.185 | 69.877 | 68.146 | 73.759 |
+| CPU time of the run, s | 16 | 13 | 15 | 15 |
 
-- slow_cold: row pm_input, met on the schematic: 70.1898 deg (at least 55) at ss_cold_rc_nominal
-- fast_hot_low_supply: row pm_input, met on the schematic: 69.8865 deg (at least 55) at ff_hot vdd=1.62
-- slow_passives_low: row pm_input, met on the schematic: 68.1511 deg (at least 55) at ss_rc_low
-- fast_passives_high: row pm_input, met on the schematic: 73.7674 deg (at least 55) at ff_rc_high
+- slow_cold: row pm_input, met on the schematic: 70.1848 deg (at least 55) at ss_cold_rc_nominal
+- fast_hot_low_supply: row pm_input, met on the schematic: 69.8771 deg (at least 55) at ff_hot vdd=1.62
+- slow_passives_low: row pm_input, met on the schematic: 68.1459 deg (at least 55) at ss_rc_low
+- fast_passives_high: row pm_input, met on the schematic: 73.7594 deg (at least 55) at ff_rc_high
 
 ## stab_int
 
@@ -78,40 +78,50 @@ Command: `signoff sim benches/records.toml stab_int --corner ss_cold_rc_nominal 
 
 | Figure | ss_cold_rc_nominal | ff_hot vdd=1.62 | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| idd_int_ua_iin_0 | 466.99 | 460.59 | 466.96 | 481.47 |
-| sum_v_iin_0 | 0.76811 | 0.76804 | 0.76785 | 0.93939 |
-| vint_v_iin_0 | 0.76811 | 0.76804 | 0.76785 | 0.93939 |
-| ugf | 1.9739e+08..2.3357e+08 | 1.3222e+08..1.451e+08 | 2.0037e+08..2.2855e+08 | 1.3542e+08..1.5759e+08 |
-| phase_ugf | -118.11..-113.95 | -120.77..-114.4 | -124.29..-118.69 | -108.8..-103.37 |
-| gain_1k | 78.053..78.391 | 60.716..60.799 | 77.114..77.448 | 67.234..67.281 |
-| pm_iin_0 | 66.05 | 65.596 | 61.308 | 76.63 |
-| ugf_mhz_iin_0 | 233.57 | 145.1 | 228.55 | 157.59 |
-| gain_1k_db_iin_0 | 78.391 | 60.799 | 77.448 | 67.281 |
-| idd_int_ua_iin_20u | 466.99 | 460.59 | 466.96 | 481.48 |
-| sum_v_iin_20u | 0.76811 | 0.76803 | 0.76784 | 0.93939 |
-| vint_v_iin_20u | 0.76811 | 0.76803 | 0.76784 | 0.93939 |
-| pm_iin_20u | 65.564 | 64.687 | 60.538 | 75.886 |
-| ugf_mhz_iin_20u | 226.81 | 142.81 | 223.41 | 153.44 |
-| gain_1k_db_iin_20u | 78.31 | 60.78 | 77.369 | 67.276 |
-| idd_int_ua_iin_50u | 467 | 460.6 | 466.96 | 481.49 |
-| sum_v_iin_50u | 0.76811 | 0.76802 | 0.76784 | 0.93938 |
-| vint_v_iin_50u | 0.76811 | 0.76802 | 0.76784 | 0.93938 |
-| pm_iin_50u | 64.542 | 62.997 | 59.065 | 74.487 |
-| ugf_mhz_iin_50u | 216.18 | 139.09 | 215.3 | 146.85 |
-| gain_1k_db_iin_50u | 78.221 | 60.761 | 77.281 | 67.268 |
-| idd_int_ua_iin_100u | 467.01 | 460.61 | 466.97 | 481.5 |
-| sum_v_iin_100u | 0.7681 | 0.76801 | 0.76783 | 0.93937 |
-| vint_v_iin_100u | 0.7681 | 0.76801 | 0.76783 | 0.93937 |
-| pm_iin_100u | 61.888 | 59.229 | 55.713 | 71.204 |
-| ugf_mhz_iin_100u | 197.39 | 132.22 | 200.38 | 135.42 |
-| gain_1k_db_iin_100u | 78.053 | 60.716 | 77.114 | 67.234 |
-| pm_deg | 61.888 | 59.229 | 55.713 | 71.204 |
-| CPU time of the run, s | 47 | 32 | 58 | 32 |
+| vint_v_sum_low_iin_0 | 0.3182 | 0.3193 | 0.31793 | 0.49085 |
+| ugf | 9.5196e+07..1.3445e+08 | 6.3804e+07..7.8013e+07 | 9.8149e+07..1.3122e+08 | 7.168e+07..8.5334e+07 |
+| phase_ugf | -105.51..-97.495 | -105.66..-99.262 | -112.68..-103.72 | -88.908..-83.97 |
+| gain_1k | 73.709..81.306 | 38.829..54.784 | 72.778..80.62 | 47.768..62.334 |
+| pm_sum_low_iin_0 | 82.505 | 80.738 | 76.28 | 96.03 |
+| ugf_mhz_sum_low_iin_0 | 134.45 | 78.013 | 131.22 | 85.334 |
+| vint_v_sum_low_iin_20u | 0.3182 | 0.31929 | 0.31793 | 0.49083 |
+| pm_sum_low_iin_20u | 81.874 | 80.411 | 75.506 | 95.699 |
+| ugf_mhz_sum_low_iin_20u | 129.74 | 76.919 | 127.63 | 83.678 |
+| vint_v_sum_low_iin_50u | 0.31819 | 0.31926 | 0.31793 | 0.49079 |
+| pm_sum_low_iin_50u | 80.641 | 79.586 | 74.052 | 94.961 |
+| ugf_mhz_sum_low_iin_50u | 122.32 | 75.166 | 121.84 | 81.269 |
+| vint_v_sum_low_iin_100u | 0.31819 | 0.31919 | 0.31792 | 0.49072 |
+| pm_sum_low_iin_100u | 78.158 | 77.885 | 71.302 | 93.55 |
+| ugf_mhz_sum_low_iin_100u | 109.98 | 72.349 | 111.72 | 77.472 |
+| vint_v_sum_low_iin_120u | 0.31818 | 0.31915 | 0.31792 | 0.49068 |
+| pm_sum_low_iin_120u | 77.17 | 77.186 | 70.235 | 92.991 |
+| ugf_mhz_sum_low_iin_120u | 105.34 | 71.134 | 107.8 | 75.996 |
+| vint_v_sum_mid_iin_0 | 0.76819 | 0.76906 | 0.76792 | 0.94061 |
+| idd_int_ua_sum | 341.22 | 408.25 | 341.21 | 457.58 |
+| sum_v_sum | 0.76819 | 0.76906 | 0.76792 | 0.94061 |
+| pm_sum_mid_iin_0 | 81.171 | 80.688 | 74.799 | 95.951 |
+| ugf_mhz_sum_mid_iin_0 | 127.78 | 77.77 | 126.26 | 83.811 |
+| vint_v_sum_mid_iin_20u | 0.76819 | 0.76903 | 0.76792 | 0.94057 |
+| pm_sum_mid_iin_20u | 80.751 | 80.512 | 74.255 | 95.718 |
+| ugf_mhz_sum_mid_iin_20u | 122.69 | 76.353 | 122.22 | 82.054 |
+| vint_v_sum_mid_iin_50u | 0.76818 | 0.76897 | 0.76791 | 0.94051 |
+| pm_sum_mid_iin_50u | 79.878 | 79.938 | 73.236 | 95.183 |
+| ugf_mhz_sum_mid_iin_50u | 115.13 | 74.228 | 115.98 | 79.462 |
+| vint_v_sum_mid_iin_100u | 0.76817 and 70 more | 0.76886 and 70 more | 0.7679 and 70 more | 0.9404 and 70 more |
+| CPU time of the run, s | 75 | 59 | 78 | 58 |
 
-- slow_cold: row pm_integrator, met on the schematic: 61.8879 deg (at least 55) at ss_cold_rc_nominal
-- fast_hot_low_supply: row pm_integrator, met on the schematic: 59.2291 deg (at least 55) at ff_hot vdd=1.62
-- slow_passives_low: row pm_integrator, met on the schematic: 55.7131 deg (at least 55) at ss_rc_low
-- fast_passives_high: row pm_integrator, met on the schematic: 71.2036 deg (at least 55) at ff_rc_high
+- slow_cold: row pm_integrator, met on the schematic: 74.493 deg (at least 55) at ss_cold_rc_nominal
+- slow_cold: row pm_integrator_sum, met on the schematic: 77.1696 deg (at least 55) at ss_cold_rc_nominal
+- slow_cold: row pm_integrator_dump, met on the schematic: 74.493 deg (at least 55) at ss_cold_rc_nominal
+- fast_hot_low_supply: row pm_integrator, met on the schematic: 74.3399 deg (at least 55) at ff_hot vdd=1.62
+- fast_hot_low_supply: row pm_integrator_sum, met on the schematic: 77.1855 deg (at least 55) at ff_hot vdd=1.62
+- fast_hot_low_supply: row pm_integrator_dump, met on the schematic: 74.3399 deg (at least 55) at ff_hot vdd=1.62
+- slow_passives_low: row pm_integrator, met on the schematic: 67.3176 deg (at least 55) at ss_rc_low
+- slow_passives_low: row pm_integrator_sum, met on the schematic: 70.2347 deg (at least 55) at ss_rc_low
+- slow_passives_low: row pm_integrator_dump, met on the schematic: 67.3176 deg (at least 55) at ss_rc_low
+- fast_passives_high: row pm_integrator, met on the schematic: 91.0922 deg (at least 55) at ff_rc_high
+- fast_passives_high: row pm_integrator_sum, met on the schematic: 92.991 deg (at least 55) at ff_rc_high
+- fast_passives_high: row pm_integrator_dump, met on the schematic: 91.0922 deg (at least 55) at ff_rc_high
 
 ## swing
 
@@ -119,15 +129,15 @@ Command: `signoff sim benches/records.toml swing --corner ss_cold_rc_nominal --o
 
 | Figure | ss_cold_rc_nominal | ff_hot vdd=1.62 | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| vint_max_v | 1.1678 | 1.2095 | 1.2247 | 1.2728 |
-| vint_min_v | 0.36659 | 0.32153 | 0.31323 | 0.60403 |
-| limit_high_v | 1.3845 | 1.3376 | 1.3877 | 1.6463 |
-| limit_low_v | 0.15264 | 0.20188 | 0.14975 | 0.22207 |
-| margin_high_mv | 216.7 | 128.06 | 162.93 | 373.49 |
-| margin_low_mv | 213.95 | 119.65 | 163.48 | 381.96 |
-| sum_step_mv | 17.726 | 21.226 | 19.082 | 18.588 |
-| sum_settled_mv | 8.7222 | 11.816 | 8.3101 | 10.663 |
-| CPU time of the run, s | 545 | 437 | 481 | 448 |
+| vint_max_v | 1.1712 | 1.2113 | 1.224 | 1.2762 |
+| vint_min_v | 0.35978 | 0.31677 | 0.30749 | 0.56461 |
+| limit_high_v | 1.384 | 1.3366 | 1.3846 | 1.6483 |
+| limit_low_v | 0.15143 | 0.20389 | 0.15113 | 0.22687 |
+| margin_high_mv | 212.86 | 125.27 | 160.59 | 372.14 |
+| margin_low_mv | 208.35 | 112.88 | 156.36 | 337.74 |
+| sum_step_mv | 22.47 | 25.414 | 24.61 | 24.344 |
+| sum_settled_mv | 17.076 | 23.531 | 16.341 | 21.473 |
+| CPU time of the run, s | 131 | 124 | 203 | 135 |
 
 ## stab_dump
 
@@ -137,20 +147,20 @@ Command: `signoff sim benches/records.toml stab_dump --corner ss_cold_rc_nominal
 |---|---|---|---|---|
 | dump_v_state_0 | 0.80242 | 0.80137 | 0.80216 | 0.97284 |
 | replica_offset_mv_state_0 | 6.7886 | 3.0852 | 6.7952 | 4.7115 |
-| ugf | 6.7462e+06..6.748e+06 | 5.4015e+06..5.4071e+06 | 6.7456e+06..6.7474e+06 | 5.6349e+06..5.6396e+06 |
-| phase_ugf | -94.725..-94.661 | -95.96..-95.906 | -94.726..-94.662 | -95.935..-95.885 |
-| gain_1k | 31.922 | 38.77..38.77 | 31.91 | 39.561 |
-| pm_state_0 | 85.339 | 84.094 | 85.338 | 84.115 |
-| ugf_mhz_state_0 | 6.7462 | 5.4015 | 6.7456 | 5.6349 |
+| ugf | 6.7457e+06..6.7474e+06 | 5.4009e+06..5.4064e+06 | 6.7451e+06..6.7469e+06 | 5.6345e+06..5.6392e+06 |
+| phase_ugf | -94.726..-94.662 | -95.961..-95.907 | -94.727..-94.663 | -95.935..-95.885 |
+| gain_1k | 31.922 | 38.77 | 31.91 | 39.561 |
+| pm_state_0 | 85.338 | 84.093 | 85.337 | 84.115 |
+| ugf_mhz_state_0 | 6.7457 | 5.4009 | 6.7451 | 5.6345 |
 | gain_1k_db_state_0 | 31.922 | 38.77 | 31.91 | 39.561 |
 | dump_v_state_1 | 0.72832 | 0.70928 | 0.72806 | 0.88267 |
 | replica_offset_mv_state_1 | 6.7886 | 3.0852 | 6.7952 | 4.7115 |
-| pm_state_1 | 85.275 | 84.04 | 85.274 | 84.064 |
-| ugf_mhz_state_1 | 6.748 | 5.407 | 6.7474 | 5.6396 |
+| pm_state_1 | 85.274 | 84.039 | 85.273 | 84.065 |
+| ugf_mhz_state_1 | 6.7474 | 5.4064 | 6.7469 | 5.6392 |
 | gain_1k_db_state_1 | 31.922 | 38.77 | 31.91 | 39.561 |
-| pm_deg | 85.275 | 84.04 | 85.274 | 84.064 |
-| ugf_mhz | 6.748 | 5.407 | 6.7474 | 5.6396 |
-| CPU time of the run, s | 20 | 18 | 19 | 17 |
+| pm_deg | 85.274 | 84.039 | 85.273 | 84.065 |
+| ugf_mhz | 6.7474 | 5.4064 | 6.7469 | 5.6392 |
+| CPU time of the run, s | 7 | 7 | 11 | 8 |
 
 ## powerdown
 
@@ -158,17 +168,17 @@ Command: `signoff sim benches/records.toml powerdown --corner ss_cold_rc_nominal
 
 | Figure | ss_cold_rc_nominal | ff_hot vdd=1.62 | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| idd_total | -0.00010354 | -0.00010506 | -0.00010354 | -0.00010858 |
+| idd_total | -0.00010354 | -0.0001051 | -0.00010354 | -0.00010863 |
 | isense | 0.000103 | 0.00010408 | 0.000103 | 0.00010731 |
 | vsense | 0.90013 | 1.0076 | 0.90013 | 1.3305 |
-| idd_ua | 0.537 | 0.985 | 0.537 | 1.2783 |
+| idd_ua | 0.537 | 1.0262 | 0.537 | 1.3248 |
 | sense_pd_v | 0.90013 | 1.0076 | 0.90013 | 1.3305 |
-| CPU time of the run, s | 65 | 61 | 60 | 63 |
+| CPU time of the run, s | 18 | 20 | 27 | 19 |
 
 - slow_cold: row powerdown_current, met on the schematic: 0.537 uA (at most 2) at ss_cold_rc_nominal
-- fast_hot_low_supply: row powerdown_current, met on the schematic: 0.985 uA (at most 2) at ff_hot vdd=1.62
+- fast_hot_low_supply: row powerdown_current, met on the schematic: 1.0262 uA (at most 2) at ff_hot vdd=1.62
 - slow_passives_low: row powerdown_current, met on the schematic: 0.537 uA (at most 2) at ss_rc_low
-- fast_passives_high: row powerdown_current, met on the schematic: 1.2783 uA (at most 2) at ff_rc_high
+- fast_passives_high: row powerdown_current, met on the schematic: 1.3248 uA (at most 2) at ff_rc_high
 
 ## channel
 
@@ -179,42 +189,42 @@ Command: `signoff sim benches/records.toml channel --corner ss_cold_rc_nominal -
 | wake_cold_ns | 445 | 445 | 445 | 445 |
 | wake_warm_ns | 445 | 445 | 445 | 445 |
 | wake_ns | 445 | 445 | 445 | 445 |
-| transfer_error_pct | 0.0939 | 0.0334 | 0.0757 | 0.2091 |
-| word_error_lsb | 0.045 | 0.1055 | 0.0456 | 0.0429 |
-| idd_active_ua | 733.43 | 742.52 | 735.89 | 766.71 |
+| transfer_error_pct | 0.1046 | 0.0558 | 0.0833 | 0.2972 |
+| word_error_lsb | 0.045 | 0.0539 | 0.0455 | 0.0427 |
+| idd_active_ua | 631.01 | 709.32 | 632.91 | 764.95 |
 | sense_level_v | 0.5312 | 0.5425 | 0.5318 | 0.6697 |
-| sense_wake_min_v | 0.4604 | 0.5141 | 0.4615 | 0.6445 |
+| sense_wake_min_v | 0.4658 | 0.5112 | 0.4662 | 0.6399 |
 | ibias_pin_v | 0.673 | 0.5751 | 0.673 | 0.5751 |
 | cint_pf | 8.0389 | 7.0691 | 7.0691 | 9.0711 |
 | late_decisions | 0 | 0 | 0 | 0 |
-| retime_margin_ns | 1.82 | 1.938 | 1.905 | 1.184 |
-| sum_step_mv | 17.16 | 23.64 | 18.87 | 21.04 |
-| CPU time of the run, s | 1784 | 1608 | 1638 | 1716 |
+| retime_margin_ns | 1.845 | 1.918 | 1.842 | 1.175 |
+| sum_step_mv | 21.04 | 26.58 | 23 | 23.57 |
+| CPU time of the run, s | 484 | 500 | 502 | 552 |
 
 - slow_cold: row function_typ, met on the schematic: 0.045 LSB (at most 0.5) at ss_cold_rc_nominal
 - slow_cold: row function, met on the schematic: 0.045 LSB (at most 0.5) at ss_cold_rc_nominal
-- slow_cold: row transfer_error, met on the schematic: 0.0939 %FS (at most 2.5) at ss_cold_rc_nominal
+- slow_cold: row transfer_error, met on the schematic: 0.1046 %FS (at most 2.5) at ss_cold_rc_nominal
 - slow_cold: row wakeup, met on the schematic: 445 ns (at most 1000) at ss_cold_rc_nominal
 - slow_cold: row wakeup_stretch, missed on the schematic: 445 ns (at most 400) at ss_cold_rc_nominal
-- slow_cold: row active_current, met on the schematic: 733.43 uA (at most 850) at ss_cold_rc_nominal
-- fast_hot_low_supply: row function_typ, met on the schematic: 0.1055 LSB (at most 0.5) at ff_hot vdd=1.62
-- fast_hot_low_supply: row function, met on the schematic: 0.1055 LSB (at most 0.5) at ff_hot vdd=1.62
-- fast_hot_low_supply: row transfer_error, met on the schematic: 0.0334 %FS (at most 2.5) at ff_hot vdd=1.62
+- slow_cold: row active_current, met on the schematic: 631.01 uA (at most 850) at ss_cold_rc_nominal
+- fast_hot_low_supply: row function_typ, met on the schematic: 0.0539 LSB (at most 0.5) at ff_hot vdd=1.62
+- fast_hot_low_supply: row function, met on the schematic: 0.0539 LSB (at most 0.5) at ff_hot vdd=1.62
+- fast_hot_low_supply: row transfer_error, met on the schematic: 0.0558 %FS (at most 2.5) at ff_hot vdd=1.62
 - fast_hot_low_supply: row wakeup, met on the schematic: 445 ns (at most 1000) at ff_hot vdd=1.62
 - fast_hot_low_supply: row wakeup_stretch, missed on the schematic: 445 ns (at most 400) at ff_hot vdd=1.62
-- fast_hot_low_supply: row active_current, met on the schematic: 742.52 uA (at most 850) at ff_hot vdd=1.62
-- slow_passives_low: row function_typ, met on the schematic: 0.0456 LSB (at most 0.5) at ss_rc_low
-- slow_passives_low: row function, met on the schematic: 0.0456 LSB (at most 0.5) at ss_rc_low
-- slow_passives_low: row transfer_error, met on the schematic: 0.0757 %FS (at most 2.5) at ss_rc_low
+- fast_hot_low_supply: row active_current, met on the schematic: 709.32 uA (at most 850) at ff_hot vdd=1.62
+- slow_passives_low: row function_typ, met on the schematic: 0.0455 LSB (at most 0.5) at ss_rc_low
+- slow_passives_low: row function, met on the schematic: 0.0455 LSB (at most 0.5) at ss_rc_low
+- slow_passives_low: row transfer_error, met on the schematic: 0.0833 %FS (at most 2.5) at ss_rc_low
 - slow_passives_low: row wakeup, met on the schematic: 445 ns (at most 1000) at ss_rc_low
 - slow_passives_low: row wakeup_stretch, missed on the schematic: 445 ns (at most 400) at ss_rc_low
-- slow_passives_low: row active_current, met on the schematic: 735.89 uA (at most 850) at ss_rc_low
-- fast_passives_high: row function_typ, met on the schematic: 0.0429 LSB (at most 0.5) at ff_rc_high
-- fast_passives_high: row function, met on the schematic: 0.0429 LSB (at most 0.5) at ff_rc_high
-- fast_passives_high: row transfer_error, met on the schematic: 0.2091 %FS (at most 2.5) at ff_rc_high
+- slow_passives_low: row active_current, met on the schematic: 632.91 uA (at most 850) at ss_rc_low
+- fast_passives_high: row function_typ, met on the schematic: 0.0427 LSB (at most 0.5) at ff_rc_high
+- fast_passives_high: row function, met on the schematic: 0.0427 LSB (at most 0.5) at ff_rc_high
+- fast_passives_high: row transfer_error, met on the schematic: 0.2972 %FS (at most 2.5) at ff_rc_high
 - fast_passives_high: row wakeup, met on the schematic: 445 ns (at most 1000) at ff_rc_high
 - fast_passives_high: row wakeup_stretch, missed on the schematic: 445 ns (at most 400) at ff_rc_high
-- fast_passives_high: row active_current, met on the schematic: 766.71 uA (at most 850) at ff_rc_high
+- fast_passives_high: row active_current, met on the schematic: 764.95 uA (at most 850) at ff_rc_high
 
 ## Failures
 

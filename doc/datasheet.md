@@ -94,28 +94,28 @@ Keep the capacitance at SENSE (the sense device, its wiring and any pad) below 9
 
 ## Power-down and wake-up
 
-PD high turns off the bias, the amplifiers and the current cells, gates the clock at its first gate and clears the decimator. The sensed current keeps a path through the input device, and SENSE stays within the supply. The analog blocks then draw 1.29 uA at ff_hot, 1.98 V and 85 C (powerdown bench).
+PD high turns off the bias, the amplifiers and the current cells, gates the clock at its first gate and clears the decimator. The sensed current keeps a path through the input device, and SENSE stays within the supply. The analog blocks then draw 1.34 uA at ff_hot, 1.98 V and 85 C (powerdown bench).
 
-After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. The second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). IDAC itself settles within 0.25% of its final value only 700, 950 and 750 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
+After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. The second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). IDAC itself settles within 0.25% of its final value only 725, 975 and 775 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
 
 ![Wake-up at tt](plots/wakeup.png)
 
 ## Performance
 
-Every figure below is simulated in ngspice with SKY130's device models. "Extracted" means that the drawn core is simulated as Magic extracts it (capacitance only) with every other block as a schematic, "model" means the SystemVerilog model, and "RTL" and "flow" mean the decimator's logic simulation in Icarus and its OpenROAD flow. The binding rows come from the sign-off run, `signoff run signoff/laisense.toml`, in the CI run of this revision (`.ci/run`), which runs every bench at every corner that its row names. Figures in parentheses are given at corners where no row holds them, and come from `make corners` on the extracted core (doc/corners.md). Noise is estimated from .noise, because ngspice has no periodic noise analysis. The plots are drawn by `make plots` (tools/plot_datasheet.py) from the channel, model and noise runs of the sign-off run, and from `signoff sim signoff/laisense.toml supply --corner tt,ss_cold,ff_hot` for the supply rejection, which has no row.
+Every figure below is simulated in ngspice with SKY130's device models. "Extracted" means that the drawn core is simulated as Magic extracts it (capacitance only) with every other block as a schematic, "model" means the SystemVerilog model, and "RTL" and "flow" mean the decimator's logic simulation in Icarus and its OpenROAD flow. The binding rows come from the sign-off run, `signoff run signoff/laisense.toml`, in the CI run of this revision (`.ci/run`), which runs every bench at every corner that its row names. Figures in parentheses are given at corners where no row holds them, and come from `make corners` on the extracted core (doc/corners.md). Noise is estimated from .noise, because ngspice has no periodic noise analysis. The plots are drawn by `make plots` (tools/plot_datasheet.py) from the channel, model, noise and supply runs of `make corners`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.099 | 0.096 | 0.044 | extracted | channel |
-| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.036 | 0.091 | 0.184 | extracted | channel |
+| Mean word error at 10, 50 and 90 uA | at most 0.5 LSB | 0.050 | 0.096 | 0.044 | extracted | channel |
+| Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.014 | 0.099 | 0.211 | extracted | channel |
 | Transfer error under mismatch, worst of 30 samples | at most 2.5 %FS | 0.90 (30 samples, sigma 0.25) | | | extracted, block benches and the model's equation | mismatch |
-| Model density against the transistors' corrected density | at most 0.5 %FS | 0.089 | 0.078 | 0.191 | model against extracted | model |
+| Model density against the transistors' corrected density | at most 0.5 %FS | 0.089 | 0.092 | 0.146 | model against extracted | model |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.11 | 3.76 | 2.78 | extracted | sense |
 | Input-referred noise, 10 kHz to 2.5 MHz, at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.0, 31.3 | (30.0, 30.2) | (32.1, 32.3) | extracted, .noise estimate | noise |
 | Wake-up, power-down release to a word within 1 LSB of its settled mean | at most 1000 ns (stretch 400) | 445 | 445 | 445 | extracted | channel |
-| Power-down current of the analog blocks, sensed current excluded | at most 2 uA at ff_hot | (0.54) | (0.54) | 1.29 | extracted | powerdown |
-| Active supply current, sensed current excluded | at most 850 uA at tt | 762 | (732) | (772) | extracted | channel |
-| Phase margin of the integrator with its comparator load | at least 55 deg | 63.4 | 66.0 | 58.8 | extracted | stab_int |
+| Power-down current of the analog blocks, sensed current excluded | at most 2 uA at ff_hot | (0.54) | (0.54) | 1.34 | extracted | powerdown |
+| Active supply current, sensed current excluded | at most 850 uA at tt | 713 | (630) | (769) | extracted | channel |
+| Phase margin of the integrator with its comparator load, worse of the two steering states | at least 55 deg | 81.1 | 80.3 | 78.7 | extracted | stab_int |
 | Phase margin of the regulated cascode with the sense device | at least 55 deg | 71.2 | 71.8 | 70.0 | extracted | stab_rgc |
 | Failed checks of the decimator's bench around the model | 0 | 0 | | | RTL | rtl |
 | Samples with an unknown output in the reset test | 0 | 0 | | | RTL | reset |
@@ -123,36 +123,34 @@ Every figure below is simulated in ngspice with SKY130's device models. "Extract
 | Setup slack, worst of the slow and fast Liberty corners, 5% derate | at least 0 ns | 4.53 | | | flow | flow |
 | Hold slack, worst of the slow and fast Liberty corners, 5% derate | at least 0 ns | 0.156 | | | flow | flow |
 
-The logic rows hold at one setting, because no analog corner bears on them: the flow times its own slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The wake-up and noise stretch bars are missed.
+The integrator's margin is the worst over both steering states of IDAC, Iin from 0 to 120 uA and VINT 0.45 V either side of SUM. The logic rows hold at one setting, because no analog corner bears on them: the flow times its own slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The wake-up and noise stretch bars are missed.
 
 The figures below have no row in the specification. They are the design's own aims or are reported for your use. Unless a run is named, they come from `make corners` on the extracted core (doc/corners.md), which runs the same benches with `signoff sim`.
 
 | Figure | Aim | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Decisions that reach BIT a cycle late | 0 | 0 | 0 | 0 | channel |
-| Margin of the retiming clock over the comparator's latch | at least 1 ns | 1.68 | 1.90 | 1.18 | channel |
-| Largest step of SUM within a cycle | at most 30 mV | 18.3 | 16.0 | 24.5 | channel |
-| Swing limits outside VINT's excursion, high and low | at least 100 mV | 292, 286 | 260, 259 | 286, 301 | swing |
+| Margin of the retiming clock over the comparator's latch | at least 1 ns | 1.67 | 1.79 | 1.17 | channel |
+| Largest step of SUM within a cycle | at most 30 mV | 20.4 | 19.4 | 25.7 | channel |
+| Swing limits outside VINT's excursion, high and low | at least 100 mV | 293, 283 | 258, 252 | 282, 293 | swing |
 | IBP and IBO | within 5% of 10 uA | 10.02, 10.01 | 10.00, 9.99 | 10.03, 10.02 | bias |
 | IDAC at SUM's level | within 0.3% of 100 uA | 99.98 | 99.81 | 100.18 | bias |
 | Input-referred supply current, worst of 100 kHz, 1 MHz and 2.5 MHz | at most 10 uA/V | 6.6 | 15.3 (missed) | 5.5 | supply |
-| IDAC within 0.25% of its final value after release | within 400 ns | 700 (missed) | 950 (missed) | 750 (missed) | idac_wake |
+| IDAC within 0.25% of its final value after release | within 400 ns | 725 (missed) | 975 (missed) | 775 (missed) | idac_wake |
 | Phase margin of the dump-node servo | at least 55 deg | 84.1 | 85.3 | 84.1 | stab_dump |
 | SENSE level at 50 uA | | 0.600 V | 0.531 V | 0.668 V | channel |
-| SENSE minimum during wake-up | | 0.559 V | 0.455 V | 0.637 V | channel |
+| SENSE minimum during wake-up | | 0.557 V | 0.462 V | 0.633 V | channel |
 | IBIAS pin level | | 0.620 V | 0.673 V | 0.575 V | channel |
 | Cint, from a replica of its MIM units | | 8.04 pF | 9.07 pF | 7.07 pF | channel |
 | Area of the drawn core | | 99.7 x 70.9 um (7070 um2) | | | signoff/laisense_core.toml |
 | Decimator, standard cells and area (fill and taps excluded) | | 55 cells, 713 um2 | | | flow |
 | In-band quantization floor of the word under a random envelope, 10 kHz to 1.92 MHz | | -19.3 dBFS | | | model, `make envelope` (doc/records.md) |
 
-The supply figures were printed again, with the same values, by the `signoff sim` run behind the supply plot.
-
 ## Transfer curve
 
 ![Transfer curve](plots/transfer.png)
 
-The plot shows the corrected density of the channel on the extracted core at 10, 50 and 90 uA of the sense device's source current (channel bench, the sign-off run), with the model's density at the same currents (model bench) and the ideal line. The lower panel gives each point's error against the ideal at the current that left SENSE. The model's points at 90 uA lie below the transistors', by up to 0.19 %FS at ff_hot, because the model charges every one with a pulse's switching charge, while in a run of ones only the first and last cycles switch.
+The plot shows the corrected density of the channel on the extracted core at 10, 50 and 90 uA of the sense device's source current (channel bench, `make corners`), with the model's density at the same currents (model bench) and the ideal line. The lower panel gives each point's error against the ideal at the current that left SENSE. The model's points at 90 uA lie below the transistors', by up to 0.15 %FS at ff_hot, because the model charges every one with a pulse's switching charge, while in a run of ones only the first and last cycles switch.
 
 ## Noise and supply rejection
 
@@ -178,7 +176,7 @@ model/laisense_model.sv is a real-number model of the channel. On every rising e
 | Cint | 8.039 pF | 9.071 pF | 7.069 pF |
 | Sense device's current lost at SENSE's level, 0 and 100 uA | -22.5, 8.7 nA | 667, 704 nA | -703, -676 nA |
 
-`make model` runs the model bench at every corner (signoff's `model` bench, tools/model_bench.py). It runs the block benches and the channel deck on the extracted core, writes the parameters, runs the model in Icarus for 16384 cycles at the current that the channel's sense device delivers at 10, 50 and 90 uA, corrects the count by the charge left on Cint, and prints the largest difference from the channel's corrected density. The model never takes a figure from the channel run. The agreement is 0.089, 0.078 and 0.191 %FS at tt, ss_cold and ff_hot (the sign-off run). The bench takes 29 CPU minutes a corner, almost all of it in the channel deck.
+`make model` runs the model bench at every corner (signoff's `model` bench, tools/model_bench.py). It runs the block benches and the channel deck on the extracted core, writes the parameters, runs the model in Icarus for 16384 cycles at the current that the channel's sense device delivers at 10, 50 and 90 uA, corrects the count by the charge left on Cint, and prints the largest difference from the channel's corrected density. The model never takes a figure from the channel run. The agreement is 0.089, 0.092 and 0.146 %FS at tt, ss_cold and ff_hot (the sign-off run). The bench takes about 9 CPU minutes a corner, almost all of it in the channel deck.
 
 The model also serves records too long for transistors. `make envelope` runs it with a random envelope at 3.84 Mcps and gives the word's in-band quantization floor (doc/records.md).
 

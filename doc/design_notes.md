@@ -33,7 +33,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | Cascodes of W 768 / L 4 on the pin loaded the IBIAS line with 30 pF and kicked it by 44 mV. | Too much gate on the pin. | Cascodes twice the unit width at L = 1.5. |
 | IDAC came out 0.17% high. | One 128 um finger on the input cascode against 64 um fingers on the sinks. | Equal 64 um fingers everywhere. |
 | Above the filter corner the input-referred supply current reached 354 uA/V at 720 kHz. | The 6 pF line capacitor returned to VSS while the unit gates return to VDD. | The capacitor returns to VDD. The overlap of the cascodes still couples VDD into the IBIAS line, so 15 uA/V remain at 1 MHz at ss_cold. Narrower cascodes (96 and 64 um) and a separately biased cascode line each traded it for IDAC error or a larger release kick. |
-| The boost pulled PGATE 115 mV below its working level while WAKE was high, and IDAC was still 9% high at the reported wake-up. | A short boost diode sized at tt, with the line pulled to VDD in power-down. | PD parks the line 0.3 V above its level through the boost diode and a 0.3 uA trickle, the boost diode is made of twelve reference fingers, and the boost sink (L = 5.2) ends WAKE with a channel charge that cancels most of the release kick. The balance is delicate: L from 4.8 to 5.6 worked, and a cascode width change moved ff_hot between 625 and 1025 ns. IDAC now settles in 700 to 950 ns on the extracted core, not the 400 ns aimed for. |
+| The boost pulled PGATE 115 mV below its working level while WAKE was high, and IDAC was still 9% high at the reported wake-up. | A short boost diode sized at tt, with the line pulled to VDD in power-down. | PD parks the line 0.3 V above its level through the boost diode and a 0.3 uA trickle, the boost diode is made of twelve reference fingers, and the boost sink (L = 5.2) ends WAKE with a channel charge that cancels most of the release kick. The balance is delicate: L from 4.8 to 5.6 worked, and a cascode width change moved ff_hot between 625 and 1025 ns. IDAC now settles in 725 to 975 ns on the extracted core (make corners), not the 400 ns aimed for. |
 | A cascoded boost sink coupled PBOOST's return to its park level into IBIAS (35 fC). | The cascode's overlap. | No cascode, and the switch at PBOOST. |
 | Regular-Vt keep-alive devices on the low-Vt IBP line sat below threshold at ss_cold. | pfet_01v8 needs more gate drive than the IBP line gives there. | The twin has its own regular-Vt diode, fed by an NMOS copy of the sink's diode. |
 | The first IDAC wake-up bench read current limited by headroom. | It held IDAC into a SUM that was still pulled up, and VINT ramped into its limit once IDAC was off its final value. | IDAC is steered as the clocking block steers it, a resistor across Cint keeps VINT in range, and the bench fails when SUM leaves its level. |
@@ -48,15 +48,31 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | The loop showed a right-half-plane pole with the real bias block. | The swing limit devices had their gates on VREF, and their overlap capacitance from VINT into the high-impedance VREF closed a positive loop through the non-inverting input. | The limit devices take their gates from the cascode bias lines, and the stability bench stops on a rising phase. |
 | Clamps from VINT to a rail either leaked or gave way, and a first limiter latched. | 0.1 V between the linear range and the limit, and an OTA able to drive 250 uA. | A small pair compares VINT with its own limits and starves the recycling diode on the outward side only, after a 2 uA dead zone. |
 | The high swing limit conducted from VINT 1.03 V at ss_cold and 1.10 V at tt, while VINT reached 1.12 to 1.24 V at 90 uA. It took 26 to 47 uA every cycle and SUM dipped 70 to 86 mV. | VLH and VLL came from a 5 uA string fed by IBO, which the bias block delivered 20 to 38% low. | VLH and VLL are taps of the VREF divider, so they track VREF. The swing bench holds both onsets more than 100 mV outside VINT's excursion. |
-| SUM stepped 70 to 95 mV at every IDAC edge and settled in 11 ns. | A single-stage OTA carried Cint's ramp current through its own Gm (1.3 to 1.9 mS large-signal), and more Gm pushed its crossover past the non-dominant poles. | A two-stage OTA: the recycling folded cascode drives a class-A output stage with 1 pF of Miller compensation and a 1 kOhm zero resistor. |
+| SUM stepped 70 to 95 mV at every IDAC edge and settled in 11 ns. | A single-stage OTA carried Cint's ramp current through its own Gm (1.3 to 1.9 mS large-signal), and more Gm pushed its crossover past the non-dominant poles. | A two-stage OTA: the recycling folded cascode drives an output stage with Miller compensation (class AB since the failure below on the dump state). |
 | After that, SUM still peaked 45 to 55 mV within 1 ns of each IDAC edge. | The IDAC edge is faster than the loop. | 3 pF of MIM from SUM to VSS. A load on VINT helped less. |
 | The folding sources sat 38 mV from triode at ss_cold. | The triode replica's drop was too small. | XPCR is 1 um wide instead of 1.5 um (67 mV of margin at ss_cold). |
 | The low swing limit rang at every comparator kick during wind-down (15 to 20 mV at ss_cold, 250 mV with IBO at 6 uA). | Two mirrors of a few uA, one with an 80 um gate, gave the limit pair a gain of about 128, so its loop crossed over above the mirror poles. | Each limit pair drives the output stage's input through one mirror (a low-Vt diode on the low side). The step response of benches/swing_step.sp shows no ringing. |
-| At ff, 85 C and 1.62 V, with Cint at cap low, both swing limits sat inside VINT's excursion (margins -1.8 and -11.7 mV), and at ss, -40 C, 1.62 V with res and cap low they stood 38 and 25 mV outside it (make crossings, swing bench, extracted core). | Taps at 0.805 and 0.135 VDD lose a fixed share of the margin as VDD falls, while VINT's excursion about VREF does not shrink with VDD and grows as Cint falls. | Taps at 0.885 and 0.05 VDD. At ff_hot with VDD at 1.62 V the margins read 128 and 120 mV (make crossings). The swing bench's 0 uA hold grew from 40 to 80 cycles, since VINT did not reach the low limit at ff with cap high within 40, and its 104 uA segment from 4 to 16 cycles, since SUM then needs a few cycles to come back from its drift. |
+| At ff, 85 C and 1.62 V, with Cint at cap low, both swing limits sat inside VINT's excursion (margins -1.8 and -11.7 mV), and at ss, -40 C, 1.62 V with res and cap low they stood 38 and 25 mV outside it (make crossings, swing bench, extracted core). | Taps at 0.805 and 0.135 VDD lose a fixed share of the margin as VDD falls, while VINT's excursion about VREF does not shrink with VDD and grows as Cint falls. | Taps at 0.885 and 0.05 VDD. At ff_hot with VDD at 1.62 V the margins read 125 and 113 mV (make crossings). The swing bench's 0 uA hold grew from 40 to 80 cycles, since VINT did not reach the low limit at ff with cap high within 40, and its 104 uA segment from 4 to 16 cycles, since SUM then needs a few cycles to come back from its drift. |
 | The low limit lost its hold in deep overload, and VINT fell to 3 to 60 mV at ss_cold. | SUM drifts far above VREF, and the first stage then pushes about 160 uA into the output stage's input. | The low limit's mirror reaches 260 uA. |
-| In the channel's overload steps VINT runs past its limits towards the rails: at tt to 4 mV with Iin at 0 and to 1.80 V with Iin at 120 uA (61 mV and 1.80 V with the earlier taps at 0.805 and 0.135 VDD). | Once VINT sits on a limit, SUM drifts (IFLOOR has no way out below the range, about 340 mV), and the first stage then drives the output stage's input harder than the limit mirrors can pull back. | Open. Recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA at every corner (make records, extracted core). |
-| With the 80-cycle hold at 0 uA, the swing_step bench found no one decision within the 10 cycles it followed after the step to 50 uA (tt, extracted core). | SUM had drifted up during the longer hold, and 45 uA needs several cycles to bring it back before VINT rises. | The bench follows each step to 50 uA for 30 cycles; the first one came 210 to 310 ns after the step from 0 uA (make records). |
+| In the channel's overload steps VINT runs past its limits towards the rails: at tt to 0.4 mV with Iin at 0 and to 1.80 V with Iin at 120 uA (4 mV and 1.80 V with the class-A output stage, 61 mV and 1.80 V with the earlier taps at 0.805 and 0.135 VDD). | Once VINT sits on a limit, SUM drifts (IFLOOR has no way out below the range, about 340 mV), and the first stage then drives the output stage's input harder than the limit mirrors can pull back. | Open. Recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA at every corner (make records, extracted core). |
+| With the 80-cycle hold at 0 uA, the swing_step bench found no one decision within the 10 cycles it followed after the step to 50 uA (tt, extracted core). | SUM had drifted up during the longer hold, and 45 uA needs several cycles to bring it back before VINT rises. | The bench follows each step to 50 uA for 30 cycles; the first one came 235 to 310 ns after the step from 0 uA (make records). |
 | A deck read comparator decisions as raw BIT voltages. | ngspice takes `>` in a `.control` line as output redirection. | `gt` and `lt` in comparisons. |
+| With IDAC in the dump node the phase margin fell to 46.5, 51.6 and 41.9 deg at tt, ss_cold and ff_hot (120 uA, VINT 0.42 V above SUM, extracted core), below the 55 deg row. stab_int had tied SWS low, so it only simulated IDAC into SUM, where it read 60.9, 64.1 and 56.5 deg over the same sweep. | The class-A output stage pulled VINT up with a fixed 240 uA. With IDAC dumped the stage sources Cint's current, so XOUT fell to about 125 uA at 120 uA, and the output pole fell with its gm towards the 130 to 150 MHz crossover. | stab_int drives the steering switches from a source through two inverters and sweeps both states, Iin from 0 to 120 uA and VINT 0.45 V either side of SUM, which covers its excursion of up to 0.43 V at ff_hot; pm_integrator_sum and pm_integrator_dump in signoff/laisense.toml hold each state. The output stage is class AB (next section). |
+
+### Output stage in both steering states
+
+The output stage must source up to 115 uA into Cint with IDAC in the dump node and sink up to 105 uA with IDAC in SUM. A floating pair between the folded cascode's two output drains (XFN and XFP, between GP and GN) drives a low-Vt PMOS and a regular NMOS, and two bias stacks copy its translinear loops, so the stage's gm stays near gm_n + gm_p whichever way it drives. The figures below are the worst over both states at tt / ss_cold / ff_hot on the extracted core. The first four attempts ran in scratch copies of the stab_int deck in signoff's run folders, the fourth on an eight-point subset of the sweep (Iin 0 and 120 uA, VINT 0.42 V either side of SUM, both states) that held the worst point of every full sweep run here. The last two come from `signoff sim signoff/laisense.toml stab_int` and, for the crossing, `signoff sim benches/records.toml stab_int --corner ss_rc_low`. Every attempt but the last swept VINT 0.42 V either side of SUM, and the last 0.45 V.
+
+| Attempt | Phase margin (deg) | Integrator supply at tt, IDAC into SUM at 0 uA | Verdict |
+|---|---|---|---|
+| The class-A stage as it was | 46.5 / 51.6 / 41.9 | 477 uA | Misses the row |
+| Class A with the pull-up 44% wider | 61.3 / 64.3 / 57.1 | 581 uA | Rejected: the active current would reach about 867 uA against 850 |
+| The pull-up's gate coupled to the NMOS gate through 1.5 pF, biased from IBO through 200 kOhm | 45.6 / 36.0 / 44.5 | 477 uA | Rejected: the 1 pF gate of the L = 0.5 pull-up loaded the high-impedance node more than its gm helped |
+| Floating pair, low-Vt output devices, 1 pF of Miller compensation split over the two gates with 1.5 kOhm each | 66.2 / 59.1 / 69.6 | about 540 uA | Rejected: the output rested at 307, 161 and 537 uA, because the L = 0.15 NMOS and the L = 0.35 PMOS sit at a higher drain voltage than their diode replicas, and the low-Vt NMOS leaks 270 nA with 1.98 V across it at ff_hot (a device-level deck), as it would in power-down with VINT at VDD |
+| Regular-Vt NMOS output, narrow low-Vt PMOS, 1.5 pF (1 pF on GN with 1.5 kOhm, 0.5 pF on GP with 2.4 kOhm), full sweep | 68.0 / 62.3 / 67.8 | 394 uA | Every channel row met at every corner (SUM step 20.3 / 21.0 / 25.6 mV), but 50.1 deg at ss, -40 C, 1.62 V with R and C low, and the PMOS stack's sink sat at 76 mV at ss_cold |
+| The same with 1 pF on each gate, and the floating pair and its replicas twice as wide | 81.1 / 80.3 / 78.7, and 67.3 at ss, -40 C, 1.62 V with R and C low | 407 uA | The design (make corners and make crossings) |
+
+At the twelve crossings of 1.62 and 1.98 V with -40 and 85 C at tt, ss_cold and ff_hot the margin reads 74.2 to 86.8 deg, the lowest at ff with R and C low, -40 C and 1.62 V (`signoff sim signoff/laisense.toml stab_int --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,85`, run once outside CI). The rest current of the output still moves with the corner (120 uA at ss_cold, 180 uA at tt, 230 uA at ff_hot), since the output devices see VINT on their drains and the replicas their own gate voltage. The phase margin holds at every corner and crossing run, so the replicas were not cascoded to match.
 
 ## Comparator and clocking
 
@@ -87,7 +103,7 @@ The model charges each one with the pulse charge over a period, as the block ben
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The bench then took 5.4 to 8.3 CPU minutes at tt. With the repaired blocks, `xtrtol=3` (below) and the extracted core it takes 22.8 to 23.6 CPU minutes a corner, and it stands in signoff/pending. The XSPICE override was compared with the default on one 2.2 us run at tt: the bitstreams part after 35 cycles, as two runs of a delta-sigma loop at different time steps do, and both hold 33 ones in the 93 cycles compared. |
+| The first channel run took 10.8 CPU minutes at tt, against 5. | ngspice cuts trtol from 7 to 1 when XSPICE devices are present, and a 50 ps print step capped the time step. | `.options xtrtol=7 klu`, a 2 ns maximum step, and a shorter plan. The bench then took 5.4 to 8.3 CPU minutes at tt. With the repaired blocks, `xtrtol=3` (below) and the extracted core it took 22.8 to 23.6 CPU minutes a corner, and with the class-AB integrator output stage it takes 7.4 to 9.6 (make corners). It stands in signoff/pending. The XSPICE override was compared with the default on one 2.2 us run at tt: the bitstreams part after 35 cycles, as two runs of a delta-sigma loop at different time steps do, and both hold 33 ones in the 93 cycles compared. |
 | The channel bench reported Cint as 7.27 pF where the integrator holds 8.04 pF. | Its replica MIM was drawn before the integrator's unit size was fixed. | The replica is the integrator's 16 units of 15.7 um. |
 | Parameters in braces and results of earlier analyses were not seen inside `.control`. | ngspice evaluates braces only on cards, and each analysis writes its own plot. | `.csparam` for timing, and results gathered in the const plot. |
 | With `xtrtol=7` the retiming flip-flop missed one decision in the ninth cycle after each release at ss_cold, 2.4 ns after its input had settled, and the bench counted two late decisions. | The trapezoidal rule rang on the flip-flop's internal nodes at the loose truncation tolerance. The same 16-cycle deck captured the decision at the default tolerance, at `xtrtol=4` and at `xtrtol=3`. | `xtrtol=3` in the channel rig. It costs about a third more CPU time. A channel run at the default tolerance did not finish within signoff's 30 minutes at ss_cold. |
@@ -135,7 +151,7 @@ The best noise figure, 23.4 nA, and the best supply figure, 4.5 uA/V, both come 
 
 ### IDAC settling after release
 
-IDAC must settle within 0.25% of its final value 400 ns after release, and before READY. It settles after 700, 950 and 750 ns at tt, ss_cold and ff_hot (idac_wake bench, extracted core), and at ss_cold after READY (850 ns). The boost charges the PGATE line during WAKE, and what is left when WAKE ends decays with the line filter's 150 ns. These schemes were tried (Bias section above):
+IDAC must settle within 0.25% of its final value 400 ns after release, and before READY. It settles after 725, 975 and 775 ns at tt, ss_cold and ff_hot (idac_wake bench, extracted core, make corners), and at ss_cold after READY (850 ns). The attempts below ran with the class-A integrator output stage, with which the same bench read 700, 950 and 750 ns. The boost charges the PGATE line during WAKE, and what is left when WAKE ends decays with the line filter's 150 ns. These schemes were tried (Bias section above):
 
 | Attempt | IDAC settling tt / ss_cold / ff_hot |
 |---|---|
@@ -147,7 +163,7 @@ The slower IBIAS and PGATE lines of the noise and supply attempts above made it 
 
 ### Channel bench CPU time
 
-The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it takes 23 to 28 CPU minutes. In a 1.2 us scratch copy of the deck at tt there are 3510 equations, about 138 accepted and 47 rejected time points a cycle (all rejections on truncation error, none on convergence), and device evaluation takes 79% of the time at about 3.8 ms an iteration. Steps of 10 to 100 ps fill about 4 ns after every clock edge, and only 187 steps sit at the 2 ns cap, so neither the maximum step (at most about 3% fewer points) nor the saved vectors matter. The attempts:
+The project budgets the channel bench at 5 CPU minutes a corner. With the core extracted it took 23 to 28 CPU minutes while the integrator had its class-A output stage, which the attempts below ran with, and takes 7.4 to 9.6 CPU minutes with the class-AB stage (make corners). In a 1.2 us scratch copy of the deck at tt there are 3510 equations, about 138 accepted and 47 rejected time points a cycle (all rejections on truncation error, none on convergence), and device evaluation takes 79% of the time at about 3.8 ms an iteration. Steps of 10 to 100 ps fill about 4 ns after every clock edge, and only 187 steps sit at the 2 ns cap, so neither the maximum step (at most about 3% fewer points) nor the saved vectors matter. The attempts:
 
 | Attempt | CPU | Figures | Verdict |
 |---|---|---|---|

@@ -12,15 +12,15 @@ Command: `signoff sim benches/records.toml overload --corner tt --out OUT`
 |---|---|---|---|
 | recovery_from_low_ns | 581.25 | 581.25 | 581.25 |
 | recovery_from_high_ns | 381.25 | 381.25 | 381.25 |
-| vint_ripple_low_mv | 0.0385 | 1.2836 | 0.0693 |
-| sum_ripple_low_mv | 342 | 340.88 | 336.14 |
-| vint_at_low_limit_v | 0.0036 | 0.0185 | 0.0037 |
-| vint_ripple_high_mv | 3.3875 | 2.2583 | 1.6701 |
-| sum_ripple_high_mv | 2.7616 | 2.1625 | 1.4434 |
-| vint_at_high_limit_v | 1.7999 | 1.62 | 1.9596 |
-| sense_min_low_v | 0.3613 | 0.3263 | 0.3968 |
-| sense_min_high_v | 0.5979 | 0.5284 | 0.6669 |
-| CPU time of the run, s | 1797 | 1776 | 1782 |
+| vint_ripple_low_mv | 0.0629 | 1.244 | 0.1121 |
+| sum_ripple_low_mv | 340.54 | 336.83 | 335.02 |
+| vint_at_low_limit_v | 0.0004 | 0.0184 | 0.0013 |
+| vint_ripple_high_mv | 2.682 | 1.9993 | 1.5198 |
+| sum_ripple_high_mv | 2.2906 | 1.9518 | 1.3659 |
+| vint_at_high_limit_v | 1.8 | 1.62 | 1.9714 |
+| sense_min_low_v | 0.3615 | 0.3267 | 0.3967 |
+| sense_min_high_v | 0.598 | 0.5285 | 0.6668 |
+| CPU time of the run, s | 516 | 472 | 454 |
 
 ## long_powerdown
 
@@ -29,10 +29,10 @@ Command: `signoff sim benches/records.toml long_powerdown --corner tt --out OUT`
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | wake_burst_ns | 445 | 445 | 445 |
-| sense_min_burst_v | 0.5592 | 0.4554 | 0.6374 |
+| sense_min_burst_v | 0.5569 | 0.462 | 0.6334 |
 | wake_after_long_pd_ns | 445 | 445 | 445 |
-| sense_min_after_long_pd_v | 0.5575 | 0.4554 | 0.637 |
-| CPU time of the run, s | 1816 | 1879 | 1782 |
+| sense_min_after_long_pd_v | 0.5552 | 0.4617 | 0.633 |
+| CPU time of the run, s | 471 | 573 | 529 |
 
 ## swing_step
 
@@ -40,19 +40,19 @@ Command: `signoff sim benches/records.toml swing_step --corner tt --out OUT`
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vint_hold_low_v | 0.0036269 | 0.01864 | 0.0037342 |
-| vint_ring_low_mv | 0.094854 | 0.11989 | 0.13638 |
-| sum_ring_low_mv | 0.06834 | 0.096546 | 0.095822 |
-| vint_overshoot_low_mv | 0.051106 | 0.080228 | 0.076473 |
-| recovery_low_ns | 260 | 310 | 210 |
-| sum_after_low_mv | 323.69 | 450.06 | 246.74 |
-| vint_hold_high_v | 1.7998 | 1.62 | 1.9603 |
-| vint_ring_high_mv | 7.7745 | 2.4991 | 4.1175 |
-| sum_ring_high_mv | 9.8395 | 1.7969 | 2.6115 |
-| vint_overshoot_high_mv | 2.6435 | 1.212 | 0.55185 |
+| vint_hold_low_v | 0.00046129 | 0.018548 | 0.0014506 |
+| vint_ring_low_mv | 0.097676 | 0.1068 | 0.13522 |
+| sum_ring_low_mv | 0.070461 | 0.090332 | 0.09448 |
+| vint_overshoot_low_mv | 0.050407 | 0.067617 | 0.04373 |
+| recovery_low_ns | 260 | 310 | 235 |
+| sum_after_low_mv | 346.69 | 469.83 | 272.05 |
+| vint_hold_high_v | 1.7998 | 1.6192 | 1.9715 |
+| vint_ring_high_mv | 9.5725 | 10.351 | 4.0895 |
+| sum_ring_high_mv | 21.184 | 18.918 | 3.0158 |
+| vint_overshoot_high_mv | 1.6001 | 0.82419 | 1.6527 |
 | recovery_high_ns | 185 | 185 | 185 |
-| sum_after_high_mv | 147.64 | 137.43 | 155.83 |
-| CPU time of the run, s | 635 | 724 | 664 |
+| sum_after_high_mv | 151.73 | 138.99 | 146.28 |
+| CPU time of the run, s | 209 | 281 | 239 |
 
 ## Failures
 
