@@ -250,3 +250,9 @@ so, and its figure stands in ``signoff/pending``.
      - breaks pm_integrator
      - A class-AB output stage, 1 pF Miller on each gate.
      - ``stab_int``, both states, every corner
+   * - 28
+     - The documents gave BIT's delay as 2.6 to 4.8 ns, and the wake-up, power-down current,
+       noise and SENSE's wake-up dip without their conditions.
+     - misleads the user
+     - Claims narrowed, the SDC allows 10 ns on bitstream.
+     - ``make sta``

@@ -19,8 +19,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports pd]
 set_load 0.01 [all_outputs]
 
 # Bitstream from the retiming flip-flop
-# It is launched 2.6 to 4.8 ns after the rising edge of CLK, so the window is widened a little on each side.
-set_input_delay -clock clk -max 5.0 [get_ports bitstream]
+# BIT follows the rising edge of CLK through the clock gate, the retiming delay cells, the
+# flip-flop and its buffer, which all slow with the logic. It comes latest at the slow corner,
+# so the maximum is set well past it.
+set_input_delay -clock clk -max 10.0 [get_ports bitstream]
 set_input_delay -clock clk -min 2.5 [get_ports bitstream]
 
 # Word and ready to the PA control

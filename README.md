@@ -30,9 +30,9 @@ Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 
 | Transfer error against (Iin - 5 uA)/100 uA, corrected density | at most 2.5 %FS | 0.053 / 0.115 / 0.180 | 0.014 / 0.099 / 0.211 | 2.29 %FS | channel |
 | Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.14 | 0.90 | 1.60 %FS | mismatch (block figures and the model equation) |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.18 / 3.50 / 2.98 | 3.11 / 3.76 / 2.78 | 11.2 mV | sense; core_sense in signoff/laisense_core.toml |
-| Input-referred noise, 10 kHz to 2.5 MHz, tt at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.1, 31.4 | 31.0, 31.3 | 8.7 nA (stretch missed by 6.3) | noise |
-| Wake-up, worse of a cold release and a release after 1 us of PD | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
-| Power-down supply current at ff_hot, sensed current excluded | at most 2 uA | 1.32 | 1.34 | 0.66 uA | powerdown |
+| Input-referred noise, 10 kHz to 2.5 MHz, tt at 27 and 85 C, IBIAS noiseless | at most 40 nA rms (stretch 25) | 31.1, 31.4 | 31.0, 31.3 | 8.7 nA (stretch missed by 6.3) | noise |
+| Wake-up, worse of a cold release and a release after 1 us of PD, both at 50 uA | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
+| Power-down current from VDD at ff_hot, sensed current excluded (the 10 uA into IBIAS flows on top) | at most 2 uA | 1.32 | 1.34 | 0.66 uA | powerdown |
 | Active supply current at tt, sensed current excluded | at most 850 uA | 721 | 713 | 137 uA | channel |
 | Phase margin of the integrator, worst over both steering states, Iin 0 to 120 uA and VINT 0.45 V either side of SUM | at least 55 deg | 81.2 / 80.4 / 78.8 | 81.1 / 80.3 / 78.7 | 23.7 deg | stab_int |
 | Phase margin of the regulated cascode, worst over Iin 0 to 100 uA | at least 55 deg | 69.9 / 69.7 / 68.6 | 71.2 / 71.8 / 70.0 | 15.0 deg | stab_rgc |
@@ -62,7 +62,7 @@ The figures below have no locked row. They are the design's own aims, printed by
 | IDAC within 0.25% of its final value after release | within 400 ns, and before READY (850 ns) | 725 / 975 / 775 ns (missed) | idac_wake |
 | Phase margin of the dump-node servo | at least 55 deg | 84.1 / 85.3 / 84.1 deg | stab_dump |
 | SENSE level at 50 uA (reported) | | 0.600 / 0.531 / 0.668 V | channel |
-| SENSE minimum during wake-up (reported) | | 0.557 / 0.462 / 0.633 V | channel |
+| SENSE minimum during wake-up, release at 50 uA (reported, lower at lower currents) | | 0.557 / 0.462 / 0.633 V | channel |
 | IBIAS pin level (reported) | | 0.620 / 0.673 / 0.575 V | channel |
 | Cint from the replica MIM (reported) | | 8.04 / 9.07 / 7.07 pF | channel |
 | Area of the drawn core (reported) | | 99.7 um x 70.9 um, 7070 um2 | signoff/laisense_core.toml |
@@ -134,7 +134,7 @@ Four faults are planted by the sign-off runs, each a patch applied to a copy of 
 | WORD[2:0] | out | Ones of BIT in each window of 8 cycles, saturated at 7 |
 | READY | out | High once the word is valid after power-down (after 4 windows) |
 
-After PD falls the bias and the amplifiers wake at once, and SUM, Cint and the comparator are released on the fourth clock edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after release (250, 450, 650 and 850 ns), and READY rises with the fourth word. BIT is retimed 2.6 to 4.8 ns after each rising edge of CLK, so each IDAC pulse lasts exactly one period.
+After PD falls the bias and the amplifiers wake at once, and SUM, Cint and the comparator are released on the fourth clock edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after release (250, 450, 650 and 850 ns), and READY rises with the fourth word. BIT follows each rising edge of CLK by a few ns, most at the slow corner, and each IDAC pulse lasts exactly one period.
 
 ## Layout of the repository
 

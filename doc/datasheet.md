@@ -51,7 +51,7 @@ The drawn core holds the input stage and the current cells, with the IDAC units 
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Clock | 40 MHz |
-| Bias current into IBIAS | 10 uA |
+| Bias current into IBIAS | 10 uA. The noise figures take it as noiseless, and its noise reaches the input multiplied by about 10, IDAC's mirror ratio. |
 | Sensed current Iin | 0 to 120 uA (5 to 105 uA is the full scale at the nominal codes) |
 | Sense device | a current source with its own output resistance (the benches use 100 kOhm to 0.6 V) and capacitance (2 pF in the benches, see the next section for the range) |
 
@@ -94,9 +94,9 @@ Keep the capacitance at SENSE (the sense device, its wiring and any pad) below 9
 
 ## Power-down and wake-up
 
-PD high turns off the bias, the amplifiers and the current cells, gates the clock at its first gate and clears the decimator. The sensed current keeps a path through the input device, and SENSE stays within the supply. The analog blocks then draw 1.34 uA at ff_hot, 1.98 V and 85 C (powerdown bench).
+PD high turns off the bias, the amplifiers and the current cells, gates the clock at its first gate and clears the decimator. The sensed current keeps a path through the input device, and SENSE stays within the supply. The analog blocks then draw 1.34 uA from VDD at ff_hot, 1.98 V and 85 C (powerdown bench), and the 10 uA into IBIAS keeps flowing on top of it.
 
-After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. The second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). IDAC itself settles within 0.25% of its final value only 725, 975 and 775 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
+After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. With the release at 50 uA, where the channel bench releases, the second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). The bench does not measure the wake-up at other currents. IDAC itself settles within 0.25% of its final value only 725, 975 and 775 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
 
 ![Wake-up at tt](plots/wakeup.png)
 
@@ -111,9 +111,9 @@ Every figure below is simulated in ngspice with SKY130's device models. "Extract
 | Transfer error under mismatch, worst of 30 samples | at most 2.5 %FS | 0.90 (30 samples, sigma 0.25) | | | extracted, block benches and the model's equation | mismatch |
 | Model density against the transistors' corrected density | at most 0.5 %FS | 0.089 | 0.092 | 0.146 | model against extracted | model |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.11 | 3.76 | 2.78 | extracted | sense |
-| Input-referred noise, 10 kHz to 2.5 MHz, at 27 and 85 C | at most 40 nA rms (stretch 25) | 31.0, 31.3 | (30.0, 30.2) | (32.1, 32.3) | extracted, .noise estimate | noise |
-| Wake-up, power-down release to a word within 1 LSB of its settled mean | at most 1000 ns (stretch 400) | 445 | 445 | 445 | extracted | channel |
-| Power-down current of the analog blocks, sensed current excluded | at most 2 uA at ff_hot | (0.54) | (0.54) | 1.34 | extracted | powerdown |
+| Input-referred noise, 10 kHz to 2.5 MHz, at 27 and 85 C, IBIAS noiseless | at most 40 nA rms (stretch 25) | 31.0, 31.3 | (30.0, 30.2) | (32.1, 32.3) | extracted, .noise estimate | noise |
+| Wake-up, power-down release to a word within 1 LSB of its settled mean, release at 50 uA | at most 1000 ns (stretch 400) | 445 | 445 | 445 | extracted | channel |
+| Power-down current drawn from VDD, sensed current excluded (the 10 uA into IBIAS flows on top) | at most 2 uA at ff_hot | (0.54) | (0.54) | 1.34 | extracted | powerdown |
 | Active supply current, sensed current excluded | at most 850 uA at tt | 713 | (630) | (769) | extracted | channel |
 | Phase margin of the integrator with its comparator load, worse of the two steering states | at least 55 deg | 81.1 | 80.3 | 78.7 | extracted | stab_int |
 | Phase margin of the regulated cascode with the sense device | at least 55 deg | 71.2 | 71.8 | 70.0 | extracted | stab_rgc |
@@ -139,7 +139,7 @@ The figures below have no row in the specification. They are the design's own ai
 | IDAC within 0.25% of its final value after release | within 400 ns | 725 (missed) | 975 (missed) | 775 (missed) | idac_wake |
 | Phase margin of the dump-node servo | at least 55 deg | 84.1 | 85.3 | 84.1 | stab_dump |
 | SENSE level at 50 uA | | 0.600 V | 0.531 V | 0.668 V | channel |
-| SENSE minimum during wake-up | | 0.557 V | 0.462 V | 0.633 V | channel |
+| SENSE minimum during wake-up, release at 50 uA (lower at lower currents) | | 0.557 V | 0.462 V | 0.633 V | channel |
 | IBIAS pin level | | 0.620 V | 0.673 V | 0.575 V | channel |
 | Cint, from a replica of its MIM units | | 8.04 pF | 9.07 pF | 7.07 pF | channel |
 | Area of the drawn core | | 99.7 x 70.9 um (7070 um2) | | | signoff/laisense_core.toml |
@@ -154,7 +154,7 @@ The plot shows the corrected density of the channel on the extracted core at 10,
 
 ## Noise and supply rejection
 
-Input-referred noise is estimated from .noise with the integrator's loop closed at DC only, because ngspice has no periodic noise analysis. It is therefore the noise of the input stage, the current cells and the bias in their active state, not of the switched loop.
+Input-referred noise is estimated from .noise with the integrator's loop closed at DC only, because ngspice has no periodic noise analysis. It is therefore the noise of the input stage, the current cells and the bias in their active state, not of the switched loop. The figures take the 10 uA into IBIAS as noiseless. Noise on that current reaches the input multiplied by about 10, IDAC's mirror ratio, so your reference's noise over 10 kHz to 2.5 MHz, times 10, adds to the figures as a root sum of squares.
 
 ![Input-referred noise density](plots/noise.png)
 
