@@ -165,6 +165,16 @@ foreach bit 1 0
   end
 end
 
+* a state that measured no point must not pass
+if pm_sum > 999
+  echo "stab_int: no margin measured with IDAC into SUM"
+  quit 1
+end
+if pm_dump > 999
+  echo "stab_int: no margin measured with IDAC in the dump node"
+  quit 1
+end
+
 echo "pm_sum_deg = $&pm_sum"
 echo "pm_dump_deg = $&pm_dump"
 echo "pm_deg = $&pm_worst"

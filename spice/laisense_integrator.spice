@@ -36,7 +36,8 @@ XNM2 NM2 NL VSS VSS sky130_fd_pr__nfet_01v8 w=9.38 l=0.5 ad=2.72 as=2.72 pd=19.6
 * output stage, class AB
 * A class-A stage with a fixed pull-up lost its transconductance while it sourced Cint's
 * current with IDAC in the dump node. Here a floating pair (XFN, XFP) between the two cascode
-* drains sets both output gates, so gm stays near gm_n + gm_p whichever way the stage drives.
+* drains sets both output gates, so both output devices stay on and add their gm whichever
+* way the stage drives.
 * The two bias stacks copy the loops VGS(XOUT) + VGS(XFN) and VSG(XOUTP) + VSG(XFP) at 9 uA
 * a finger, which puts 180 uA through the output at rest at tt (120 at ss_cold, 230 at ff_hot,
 * where the output's drain voltage and shared fingers lift it above 16 x 9 uA).
@@ -52,8 +53,7 @@ XBP2 VBFP VBFP PS PS sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.
 XBP3 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ one finger of XOUTP
 
 * Miller compensation, 1 pF on each gate
-* With 1.5 pF the margin fell to 50 deg at ss with R and C low, the corner where the loop is
-* fastest and the zeros lowest.
+* With 1.5 pF the margin fell to 50 deg at ss, -40 C and 1.62 V with R and C low.
 XRZN GN GZN VSS sky130_fd_pr__res_high_po w=0.69 l=2                                                 $ 1.5 kOhm
 XCCN1 GZN VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCCN2 GZN VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -65,7 +65,7 @@ XCCP2 GZP VINT sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * PDS holds GN low and GP high through power-down and the four wake-up cycles, so the output
 * stage stays off while the core pulls SUM and VINT up. The floating pair's gates are
 * switched off the stacks and clamped at the same time, which keeps it from shorting the two
-* clamps, and the stacks stay biased so the pair is back within about 10 ns of release.
+* clamps, and the stacks stay biased so the pair is back within about 10 ns of release at tt.
 XPD1 IBO PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
 XPD2 DP1 PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum
 XPD3 DP2 PDAB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum

@@ -57,7 +57,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 | In the channel's overload steps VINT runs past its limits towards the rails: at tt to 0.4 mV with Iin at 0 and to 1.80 V with Iin at 120 uA (4 mV and 1.80 V with the class-A output stage, 61 mV and 1.80 V with the earlier taps at 0.805 and 0.135 VDD). | Once VINT sits on a limit, SUM drifts (IFLOOR has no way out below the range, about 340 mV), and the first stage then drives the output stage's input harder than the limit mirrors can pull back. | Open. Recovery to a correct word stays 581 ns from 0 uA and 381 ns from 120 uA at every corner (make records, extracted core). |
 | With the 80-cycle hold at 0 uA, the swing_step bench found no one decision within the 10 cycles it followed after the step to 50 uA (tt, extracted core). | SUM had drifted up during the longer hold, and 45 uA needs several cycles to bring it back before VINT rises. | The bench follows each step to 50 uA for 30 cycles; the first one came 235 to 310 ns after the step from 0 uA (make records). |
 | A deck read comparator decisions as raw BIT voltages. | ngspice takes `>` in a `.control` line as output redirection. | `gt` and `lt` in comparisons. |
-| With IDAC in the dump node the phase margin fell to 46.5, 51.6 and 41.9 deg at tt, ss_cold and ff_hot (120 uA, VINT 0.42 V above SUM, extracted core), below the 55 deg row. stab_int had tied SWS low, so it only simulated IDAC into SUM, where it read 60.9, 64.1 and 56.5 deg over the same sweep. | The class-A output stage pulled VINT up with a fixed 240 uA. With IDAC dumped the stage sources Cint's current, so XOUT fell to about 125 uA at 120 uA, and the output pole fell with its gm towards the 130 to 150 MHz crossover. | stab_int drives the steering switches from a source through two inverters and sweeps both states, Iin from 0 to 120 uA and VINT 0.45 V either side of SUM, which covers its excursion of up to 0.43 V at ff_hot; pm_integrator_sum and pm_integrator_dump in signoff/laisense.toml hold each state. The output stage is class AB (next section). |
+| With IDAC in the dump node the phase margin fell to 46.5, 51.6 and 41.9 deg at tt, ss_cold and ff_hot (120 uA, VINT 0.42 V above SUM, `signoff sim signoff/laisense.toml stab_int` on the extracted core), below the 55 deg row. stab_int had tied SWS low, so it only simulated IDAC into SUM, where it read 60.9, 64.1 and 56.5 deg over the same sweep. | The class-A output stage pulled VINT up with a fixed 240 uA. With IDAC dumped the stage sources Cint's current, so XOUT fell to about 125 uA at 120 uA, and the output pole fell with its gm towards the loop's crossover (120 to 210 MHz in that state, same runs). | stab_int drives the steering switches from a source through two inverters and sweeps both states, Iin from 0 to 120 uA and VINT 0.45 V either side of SUM, which covers its excursion of up to 0.43 V at ff_hot; pm_integrator_sum and pm_integrator_dump in signoff/laisense.toml hold each state. The output stage is class AB (next section). |
 
 ### Output stage in both steering states
 
@@ -111,6 +111,7 @@ The model charges each one with the pulse charge over a period, as the block ben
 | One mismatch draw of 30 (sample 21, schematic, tt) stopped with a time step too small at node dac0 once the pulse transient's steps were capped at 0.1 ns. | The trapezoidal rule, on that draw's switching edges. | The mismatch deck integrates with Gear, which carried through that draw (scratch run of its deck) and reads +2.9 fC a pulse on the nominal extracted core against 3.0 fC at the tightest tolerances. |
 | The mismatch bench read Cint as -28 mA of current once the two-stage integrator was in. | With PDS low the integrator's output stage was not held off, and the source that held VINT fed it. The reset switch that holds it off also shorts Cint. | Cint is read from a replica of its 16 MIM units, as in the channel bench. |
 | The sense bench took 230 s at tt once the real integrator loaded SUM, against 8 s in a plain ngspice run of the same deck. | signoff's ngspice start-up file sets `ngbehavior=hsa`, under which every point of a DC sweep here fell back to gmin stepping (75,000 Newton iterations against 1,100). The figures agree to five digits. | The sweep steps by 2 uA. The bench takes about 100 s. |
+| make corners reported 15 failures in a sweep where every row was met. | The logic benches print their rows as 'met: 0' without 'on the schematic', which the sweep did not take as met, and the sweep ran them at every corner although no corner bears on them. | The sweep reads both forms and runs a bench with no_corners once, with tests of both. |
 
 ## Layout
 
