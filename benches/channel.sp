@@ -18,12 +18,16 @@ laisense channel
 .param trel2={tedge + 303.2*period}
 .param tstop={tedge + 304*period + 49*period + 20n}
 
+* supplies
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+
 * sense current and power-down
 IIN sensedev 0 pwl(0 50u {tstep1} 50u {tstep1+5n} 90u {tstep2} 90u {tstep2+5n} 10u
 + {tstep3} 10u {tstep3+5n} 50u)
 VPD pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+200p} 0 {tpdon} 0 {tpdon+200p} {vdd} {trel2} {vdd}
 + {trel2+200p} 0)
 
-* supplies, device, drivers, loads and the run
+* device, drivers, loads and the run
 .include channel_rig.spi
 .end

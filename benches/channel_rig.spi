@@ -1,8 +1,5 @@
 * laisense channel rig
-
-* supplies
-VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
+* The deck that includes it brings VDD, VDDB, IIN and VPD.
 
 * device under test
 .include ../spice/laisense.spice

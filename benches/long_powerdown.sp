@@ -12,11 +12,15 @@ laisense wake-up after a long power-down
 .param trel2={tedge + 904.2*period}
 .param tstop={tedge + 905*period + 97*period + 20n}
 
+* supplies
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+
 * sense current and power-down
 IIN sensedev 0 50u
 VPD pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+200p} 0 {tpdon} 0 {tpdon+200p} {vdd} {trel2} {vdd}
 + {trel2+200p} 0)
 
-* supplies, device, drivers, loads and the run
+* device, drivers, loads and the run
 .include channel_rig.spi
 .end

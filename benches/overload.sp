@@ -16,11 +16,15 @@ laisense overload recovery
 .param trel2={tedge + 1000*period}
 .param tstop={tfirst + 321.5*period + 20n}
 
+* supplies
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+
 * sense current and power-down
 IIN sensedev 0 pwl(0 0 {tstep1} 0 {tstep1+5n} 50u {tstep2} 50u {tstep2+5n} 120u {tstep3} 120u
 + {tstep3+5n} 50u)
 VPD pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+200p} 0)
 
-* supplies, device, drivers, loads and the run
+* device, drivers, loads and the run
 .include channel_rig.spi
 .end

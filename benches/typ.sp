@@ -10,10 +10,14 @@ laisense typical run
 .param trel2={tedge + 400*period}
 .param tstop={tedge + 5*period + 97*period + 20n}
 
+* supplies
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+
 * sense current and power-down
 IIN sensedev 0 {iin}
 VPD pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+200p} 0)
 
-* supplies, device, drivers, loads and the run
+* device, drivers, loads and the run
 .include channel_rig.spi
 .end

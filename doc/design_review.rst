@@ -256,3 +256,9 @@ so, and its figure stands in ``signoff/pending``.
      - misleads the user
      - Claims narrowed, the SDC allows 10 ns on bitstream.
      - ``make sta``
+   * - 29
+     - No document said how long PD must stay high after a supply ramp; every channel bench
+       released from a settled power-down.
+     - misleads the user
+     - The pin rows and the datasheet give the first release's wake-up after a ramp.
+     - ``ramp_release`` at ss_cold

@@ -103,6 +103,32 @@ def test_wake_unsettled_end_fails():
         measure.wake_time([4] * 13 + [6], ENDS, 0.0, 3.6, 3.6)
 
 
+# the band of settled words
+
+def test_settled_band_within_one_lsb():
+    assert measure.settled_band([5, 5, 6, 4, 5, 5]) == pytest.approx((4.0, 6.0))
+
+
+@pytest.mark.parametrize("settled", [[5] * 10 + [4, 7], [7, 4] + [5] * 10])
+def test_settled_band_widens_to_strays_in_both_orders(settled):
+    low, high = measure.settled_band(settled)
+    assert low == pytest.approx(4.0)
+    assert high == pytest.approx(7.0)
+
+
+def test_settled_band_needs_words():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_band([])
+
+
+def test_wake_in_band_reads_the_transient_end():
+    # a stray 4 against a mean of 5.17 is 1.17 LSB low: the band passes it, 1 LSB does not
+    words = [5, 7, 7, 7, 6, 4, 6, 5, 5, 5, 5, 5]
+    ends = ENDS[:12]
+    assert measure.wake_time(words, ends, 0.0, 5.17, 5.0, band=(4.0, 6.17)) == pytest.approx(ENDS[4])
+    assert measure.wake_time(words, ends, 0.0, 5.17, 5.0) == pytest.approx(ENDS[6])
+
+
 # sampling
 
 def test_average_of_a_ramp():

@@ -1,4 +1,4 @@
-"""Tests of the overload and long power-down figures on synthetic runs"""
+"""Tests of the overload, long power-down and supply-ramp figures on synthetic runs"""
 
 import os
 import subprocess
@@ -145,4 +145,42 @@ def test_missing_run_fails(tmp_path):
     result, figures = run_post(tmp_path, "overload")
     assert result.returncode != 0
     assert "missing" in result.stdout
+    assert not figures
+
+
+# supply ramp: one release, 24 windows at 50 uA (ideal word 3.6); the first four read high,
+# and the settled windows 13 to 24 hold a stray 2, 1.75 LSB below their mean of 3.75
+RAMP_RELEASE = TEDGE + 44.2 * PERIOD
+RAMP_WORDS = [2, 6, 6, 5, 4, 3, 4, 4, 3, 4, 4, 3] + [4, 4, 3, 4, 4, 2, 4, 4, 4, 4, 4, 4]
+
+
+def test_ramp_release_known_answer(tmp_path):
+    write_run(tmp_path, [(RAMP_RELEASE, RAMP_WORDS)], window_end(RAMP_RELEASE, 24) + 2 * PERIOD)
+    result, figures = run_post(tmp_path, "ramp_release")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["release_ns"] == pytest.approx(RAMP_RELEASE * 1e9, abs=0.01)
+    assert figures["settled_mean_word"] == pytest.approx(3.75)
+    assert figures["settled_low_word"] == pytest.approx(2.0)
+    assert figures["settled_high_word"] == pytest.approx(4.75)
+    # the fourth word, 5, is the last above the band: the fifth window ends 1050 ns after
+    # the first edge, 1045 ns after the release
+    assert figures["transient_end_ns"] == pytest.approx(1045.0, abs=0.5)
+    assert figures["wake_ns"] == pytest.approx(1045.0, abs=0.5)
+
+
+def test_ramp_release_stray_in_the_wake_windows(tmp_path):
+    # a 2 in window 8 is inside the settled band but 1.75 LSB below the mean
+    words = RAMP_WORDS[:7] + [2] + RAMP_WORDS[8:]
+    write_run(tmp_path, [(RAMP_RELEASE, words)], window_end(RAMP_RELEASE, 24) + 2 * PERIOD)
+    result, figures = run_post(tmp_path, "ramp_release")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["transient_end_ns"] == pytest.approx(1045.0, abs=0.5)
+    assert figures["wake_ns"] == pytest.approx(1845.0, abs=0.5)
+
+
+def test_ramp_release_short_run_fails(tmp_path):
+    write_run(tmp_path, [(RAMP_RELEASE, RAMP_WORDS[:20])], window_end(RAMP_RELEASE, 20) + 2 * PERIOD)
+    result, figures = run_post(tmp_path, "ramp_release")
+    assert result.returncode != 0
+    assert "ends before window 24" in result.stdout
     assert not figures

@@ -220,22 +220,34 @@ def word_error_lsb(words, iin):
     return sum(words) / len(words) - ideal_word(iin)
 
 
-def wake_time(words, ends, release, settled_mean, expected):
+def settled_band(settled_words):
+    """The words that a settled channel gives: 1 LSB either side of their mean, widened to
+    the lowest and highest of them where they stray further."""
+    if not settled_words:
+        raise MeasureError("a settled band needs settled words")
+    mean = sum(settled_words) / len(settled_words)
+    return min(mean - 1.0, min(settled_words)), max(mean + 1.0, max(settled_words))
+
+
+def wake_time(words, ends, release, settled_mean, expected, band=None):
     """Time from release to the first window after which every word stays within 1 LSB.
 
     words and ends are the words of the stretch that follows the release and the times at
     which they appear. A settled mean more than 1 LSB from the expected word means the
     modulator is not converting (a pinned bitstream saturates and stays put), so no
-    wake-up time can be given.
+    wake-up time can be given. band, a (low, high) pair from settled_band, replaces the
+    1 LSB either side of the mean, to find the end of the start-up transient where the
+    settled words themselves stray by more than 1 LSB.
     """
     if len(words) != len(ends) or not words:
         raise MeasureError("wake-up needs one time for every word")
     if abs(settled_mean - expected) > 1.0:
         raise MeasureError(f"settled mean word {settled_mean:.2f} is {abs(settled_mean - expected):.2f} LSB "
                            f"from the expected {expected:.2f}; the channel is not converting")
+    low, high = band or (settled_mean - 1.0, settled_mean + 1.0)
     first_good = None
     for index in range(len(words) - 1, -1, -1):
-        if abs(words[index] - settled_mean) <= 1.0:
+        if low <= words[index] <= high:
             first_good = index
         else:
             break

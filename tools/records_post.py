@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""laisense overload and long power-down figures"""
+"""laisense overload, long power-down and supply-ramp figures"""
 
 import argparse
 import os
@@ -19,6 +19,11 @@ RECOVERY_CURRENT_A = 50e-6
 
 # Windows of the long power-down bench after each release, both at 50 uA
 BURST_WINDOWS = 12
+
+# Windows of the supply-ramp bench after its one release: the wake-up is read over the
+# first 12, as in the channel bench, and windows 13 to 24 give the settled words.
+RAMP_WAKE_WINDOWS = 12
+RAMP_WINDOWS = 24
 
 
 def words_between(data, plan, release_edge, first, last):
@@ -84,14 +89,47 @@ def long_powerdown(folder):
     return figures
 
 
+def ramp_release(folder):
+    """Wake-up of the first release after a supply ramp.
+
+    wake_ns holds each word to 1 LSB of the settled mean, as the channel bench does;
+    transient_end_ns holds it to the band of the settled words, which at some currents
+    stray by a little more than 1 LSB in steady operation.
+    """
+    plan = measure.read_plan(os.path.join(folder, "plan.txt"), channel_post.PLAN_KEYS)
+    data = measure.read_wrdata(os.path.join(folder, "channel.txt"), channel_post.COLUMNS)
+    period, times = plan["plan_period"], data["time"]
+    release = plan["plan_release_cold"]
+    release_edge = measure.first_edge_after(plan["plan_tedge"], period, release)
+    if measure.window_end(release_edge, period, RAMP_WINDOWS) + period / 2 > times[-1]:
+        raise measure.MeasureError(f"the run ends before window {RAMP_WINDOWS} after the release")
+    words, ends = words_between(data, plan, release_edge, 1, RAMP_WINDOWS)
+    print(f"words after the release at {release * 1e9:.0f} ns: {' '.join(str(word) for word in words)}")
+    settled = words[RAMP_WAKE_WINDOWS:]
+    mean = sum(settled) / len(settled)
+    start, stop = ends[RAMP_WAKE_WINDOWS - 1], ends[-1]
+    expected = measure.ideal_word(measure.average(times, data["i(vmeter)"], start, stop))
+    words, ends = words[:RAMP_WAKE_WINDOWS], ends[:RAMP_WAKE_WINDOWS]
+    low, high = measure.settled_band(settled)
+    return {"release_ns": release * 1e9,
+            "settled_mean_word": mean,
+            "settled_low_word": low,
+            "settled_high_word": high,
+            "wake_ns": measure.wake_time(words, ends, release, mean, expected) * 1e9,
+            "transient_end_ns": measure.wake_time(words, ends, release, mean, expected, band=(low, high)) * 1e9}
+
+
+BENCHES = {"overload": overload, "long_powerdown": long_powerdown, "ramp_release": ramp_release}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Figures of the laisense record benches")
-    parser.add_argument("bench", choices=["overload", "long_powerdown"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     arguments = parser.parse_args()
     print(f"reading {arguments.dir}")
     try:
-        figures = overload(arguments.dir) if arguments.bench == "overload" else long_powerdown(arguments.dir)
+        figures = BENCHES[arguments.bench](arguments.dir)
     except measure.MeasureError as problem:
         print(f"{arguments.bench} measurement failed: {problem}")
         return 1

@@ -31,7 +31,7 @@ Every figure below comes from `signoff sim` on signoff/laisense.toml at tt (1.8 
 | Transfer error under mismatch, worst of 30 samples at tt | at most 2.5 %FS | 1.14 | 0.90 | 1.60 %FS | mismatch (block figures and the model equation) |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.18 / 3.50 / 2.98 | 3.11 / 3.76 / 2.78 | 11.2 mV | sense; core_sense in signoff/laisense_core.toml |
 | Input-referred noise, 10 kHz to 2.5 MHz, tt at 27 and 85 C, IBIAS noiseless | at most 40 nA rms (stretch 25) | 31.1, 31.4 | 31.0, 31.3 | 8.7 nA (stretch missed by 6.3) | noise |
-| Wake-up, worse of a cold release and a release after 1 us of PD, both at 50 uA | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
+| Wake-up, worse of a cold release and a release after 1 us of PD, both at 50 uA from a settled power-down | at most 1000 ns (stretch 400) | 445 / 445 / 445 | 445 / 445 / 445 | 555 ns (stretch missed by 45) | channel |
 | Power-down current from VDD at ff_hot, sensed current excluded (the 10 uA into IBIAS flows on top) | at most 2 uA | 1.32 | 1.34 | 0.66 uA | powerdown |
 | Active supply current at tt, sensed current excluded | at most 850 uA | 721 | 713 | 137 uA | channel |
 | Phase margin of the integrator, worst over both steering states, Iin 0 to 120 uA and VINT 0.45 V either side of SUM | at least 55 deg | 81.2 / 80.4 / 78.8 | 81.1 / 80.3 / 78.7 | 23.7 deg | stab_int |
@@ -127,7 +127,7 @@ Four faults are planted by the sign-off runs, each a patch applied to a copy of 
 | SENSEK | analog in | Kelvin pin of the regulating amplifier. Join it to SENSE at the sense device. |
 | IBIAS | analog in | 10 uA into the pin, held near 0.6 V. Keep it flowing in power-down: it returns to VSS inside and is never drawn from VDD. |
 | CLK | in | 40 MHz clock. The comparator decides on the rising edge. |
-| PD | in | Power-down, high to power down. Hold it high while VDD ramps. |
+| PD | in | Power-down, high to power down. Hold it high while VDD ramps. A first release less than 10 us after VDD has reached its range can wake later than one from a settled power-down (at ss_cold, 645 ns, not 445 ns, within the 1000 ns row); held 10 us, it woke in 445 ns. |
 | IFLOOR_CODE[2:0] | in | Static. IFLOOR = 1.25 uA x code, nominal 3'b100 (5 uA). |
 | IDAC_CODE[1:0] | in | Static. IDAC = 50 + 25 x code uA, nominal 2'b10 (100 uA). |
 | BIT | out | Bitstream, 1 while IDAC flows into the summing node |

@@ -37,7 +37,7 @@ The drawn core holds the input stage and the current cells, with the IDAC units 
 | SENSEK | analog in | Kelvin pin of the regulating amplifier. Join it to SENSE at the sense device. |
 | IBIAS | analog in | 10 uA into the pin, held at 0.58 to 0.67 V. Keep it flowing in power-down: it returns to VSS inside and is never drawn from VDD. |
 | CLK | in | 40 MHz clock. The comparator decides on the rising edge. |
-| PD | in | Power-down, high to power down. Hold it high while VDD ramps. |
+| PD | in | Power-down, high to power down. Hold it high while VDD ramps. A first release less than 10 us after VDD has reached its range can wake later than one from a settled power-down (at ss_cold, 645 ns, not 445 ns, within the 1000 ns row); held 10 us, it woke in 445 ns. |
 | IFLOOR_CODE[2:0] | in | Static. IFLOOR = 1.25 uA x code, nominal 3'b100 (5 uA). |
 | IDAC_CODE[1:0] | in | Static. IDAC = 50 + 25 x code uA, nominal 2'b10 (100 uA). |
 | BIT | out | Bitstream, 1 while IDAC flows into SUM |
@@ -96,9 +96,26 @@ Keep the capacitance at SENSE (the sense device, its wiring and any pad) below 9
 
 PD high turns off the bias, the amplifiers and the current cells, gates the clock at its first gate and clears the decimator. The sensed current keeps a path through the input device, and SENSE stays within the supply. The analog blocks then draw 1.34 uA from VDD at ff_hot, 1.98 V and 85 C (powerdown bench), and the 10 uA into IBIAS keeps flowing on top of it.
 
-After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. With the release at 50 uA, where the channel bench releases, the second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). The bench does not measure the wake-up at other currents. IDAC itself settles within 0.25% of its final value only 725, 975 and 775 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
+After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. With the release at 50 uA, where the channel bench releases, the second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). That holds for a release from a settled power-down: every channel bench starts from its DC operating point with PD high. The bench does not measure the wake-up at other currents. IDAC itself settles within 0.25% of its final value only 725, 975 and 775 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
 
 ![Wake-up at tt](plots/wakeup.png)
+
+### First release after a supply ramp
+
+While VDD ramps up with PD high, the PGATE line follows VDD, since its filter capacitor returns to VDD, and the 0.3 uA trickle parks it slowly. At ss_cold it read 1.40 V when a 1 us ramp ended and still 1.18 V 10 us later; released then, it fell to 0.31 V within 200 ns and runs at 0.29 V (a scratch copy of the ramp_release bench that also saved PGATE, 70 uA, 10 us hold). Up to 3 us after the ramp at 50 uA and up to 5 us at 70 uA, the second word read high and the first release woke in 645 ns, 200 ns later than a release from a settled power-down; held 10 us, it woke in 445 ns at both currents. The 1000 ns row was met in every run, with PD falling as soon as VDD had reached its range too.
+
+The ramp_release bench ramps VDD and VDDB from 0 in 1 us, with 10 uA into IBIAS and CLK running from the start, PD following VDD through its buffer and held high, and releases PD at the first rising edge at least the hold time after the ramp (a fifth of a period after that edge). The words of windows 13 to 24 give the settled mean (3.50 to 3.58 at 50 uA, 5.08 to 5.17 at 70 uA). Runs at ss_cold on the extracted core, `signoff sim benches/records.toml ramp_release --corner ss_cold --at iin=70u --at thold=0.1u` with the current and hold of each row (the bench's own values are 70 uA and 0.1 us):
+
+| PD high after the ramp | First six words at 50 uA | Wake-up at 50 uA | First six words at 70 uA | Wake-up at 70 uA |
+|---|---|---|---|---|
+| 0 | 3 5 4 3 4 3 | 645 ns | 4 7 6 5 6 5 | 645 ns |
+| 0.1 us | 3 5 4 4 3 4 | 645 ns | 4 7 6 5 5 5 | 645 ns |
+| 1 us | 3 5 4 4 4 4 | 645 ns | 4 7 6 6 5 5 | 645 ns |
+| 3 us | 3 5 4 4 3 4 | 645 ns | 4 7 5 6 5 5 | 645 ns |
+| 5 us | 3 4 4 4 3 4 | 245 ns | 4 7 5 6 5 5 | 645 ns |
+| 10 us | 2 4 4 3 4 4 | 445 ns | 3 6 5 6 5 5 | 445 ns |
+
+With a 10 us ramp and the release 0.1 us after it, 70 uA woke in 445 ns (words 4 6 6 5 5 5). No release after a ramp was run at tt or ff_hot or at other currents, and no other ramp was run.
 
 ## Performance
 
@@ -112,7 +129,7 @@ Every figure below is simulated in ngspice with SKY130's device models. "Extract
 | Model density against the transistors' corrected density | at most 0.5 %FS | 0.089 | 0.092 | 0.146 | model against extracted | model |
 | Sense-node deviation over 0 to 100 uA | at most 15 mV | 3.11 | 3.76 | 2.78 | extracted | sense |
 | Input-referred noise, 10 kHz to 2.5 MHz, at 27 and 85 C, IBIAS noiseless | at most 40 nA rms (stretch 25) | 31.0, 31.3 | (30.0, 30.2) | (32.1, 32.3) | extracted, .noise estimate | noise |
-| Wake-up, power-down release to a word within 1 LSB of its settled mean, release at 50 uA | at most 1000 ns (stretch 400) | 445 | 445 | 445 | extracted | channel |
+| Wake-up, power-down release to a word within 1 LSB of its settled mean, release at 50 uA from a settled power-down | at most 1000 ns (stretch 400) | 445 | 445 | 445 | extracted | channel |
 | Power-down current drawn from VDD, sensed current excluded (the 10 uA into IBIAS flows on top) | at most 2 uA at ff_hot | (0.54) | (0.54) | 1.34 | extracted | powerdown |
 | Active supply current, sensed current excluded | at most 850 uA at tt | 713 | (630) | (769) | extracted | channel |
 | Phase margin of the integrator with its comparator load, worse of the two steering states | at least 55 deg | 81.1 | 80.3 | 78.7 | extracted | stab_int |
