@@ -93,8 +93,8 @@ def ramp_release(folder):
     """Wake-up of the first release after a supply ramp.
 
     wake_ns holds each word to 1 LSB of the settled mean, as the channel bench does;
-    transient_end_ns holds it to the band of the settled words, which at some currents
-    stray by a little more than 1 LSB in steady operation.
+    transient_end_ns holds it to the band of the settled words, which can stray by more
+    than 1 LSB from their mean in steady operation.
     """
     plan = measure.read_plan(os.path.join(folder, "plan.txt"), channel_post.PLAN_KEYS)
     data = measure.read_wrdata(os.path.join(folder, "channel.txt"), channel_post.COLUMNS)

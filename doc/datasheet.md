@@ -37,7 +37,7 @@ The drawn core holds the input stage and the current cells, with the IDAC units 
 | SENSEK | analog in | Kelvin pin of the regulating amplifier. Join it to SENSE at the sense device. |
 | IBIAS | analog in | 10 uA into the pin, held at 0.58 to 0.67 V. Keep it flowing in power-down: it returns to VSS inside and is never drawn from VDD. |
 | CLK | in | 40 MHz clock. The comparator decides on the rising edge. |
-| PD | in | Power-down, high to power down. Hold it high while VDD ramps. A first release less than 10 us after VDD has reached its range can wake later than one from a settled power-down (at ss_cold, 645 ns, not 445 ns, within the 1000 ns row); held 10 us, it woke in 445 ns. |
+| PD | in | Power-down, high to power down. Hold it high while VDD ramps. A first release less than 10 us after VDD has reached its range can wake later than one from a settled power-down (at ss_cold, 645 ns, not 445 ns, within the 1000 ns row); held 10 us, it woke in 445 ns (ramp_release bench, extracted core). |
 | IFLOOR_CODE[2:0] | in | Static. IFLOOR = 1.25 uA x code, nominal 3'b100 (5 uA). |
 | IDAC_CODE[1:0] | in | Static. IDAC = 50 + 25 x code uA, nominal 2'b10 (100 uA). |
 | BIT | out | Bitstream, 1 while IDAC flows into SUM |
