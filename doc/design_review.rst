@@ -262,3 +262,9 @@ so, and its figure stands in ``signoff/pending``.
      - misleads the user
      - The pin rows and the datasheet give the first release's wake-up after a ramp.
      - ``ramp_release`` at ss_cold
+   * - 30
+     - The ramp runs released PD only 5 ns after a CLK edge; 5 ns before one, the first
+       release woke in 1030 ns (ss_cold, 70 uA).
+     - misleads the user
+     - The documents ask for a 20 us hold.
+     - ``ramp_release_late`` at ss_cold

@@ -30,11 +30,23 @@ def window_end(release, window):
     return first_edge(release) + (8 * window + 1) * PERIOD
 
 
-def write_run(folder, stretches, stop, hold=None, dips=()):
+def write_timing(folder, passed_edge, stop, delay=4e-9):
+    """Write channel_timing.txt with CKR rising delay after every edge from passed_edge on."""
+    with open(os.path.join(folder, "channel_timing.txt"), "w") as handle:
+        handle.write("time v(xdut.q) v(xdut.xclk.ckr) v(xdut.sum) v(bit)\n")
+        for index in range(int(stop / 0.5e-9) + 1):
+            time = index * 0.5e-9
+            phase = (time - passed_edge - delay) % PERIOD
+            ckr = VDD if time >= passed_edge + delay and phase < PERIOD / 2 else 0.0
+            handle.write(f"{time:.9e} 0 {ckr:.9e} 0.85 0\n")
+
+
+def write_run(folder, stretches, stop, hold=None, dips=(), plan_release=None):
     """Write plan.txt and channel.txt.
 
     stretches are (release, words) pairs, each word shown from just after its window's end
-    edge. hold maps an interval to (VINT mean, VINT peak to peak, SUM peak to peak) with a
+    edge. plan_release, if given, is the first release that plan.txt gives in place of the
+    first stretch's. hold maps an interval to (VINT mean, VINT peak to peak, SUM peak to peak) with a
     square ripple of 1 ns period, and dips are (start, stop, level) of SENSE.
     """
     rows = []
@@ -61,6 +73,8 @@ def write_run(folder, stretches, stop, hold=None, dips=()):
         for row in rows:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     releases = [release for release, _ in stretches] + [stop + 1e-6]
+    if plan_release is not None:
+        releases[0] = plan_release
     with open(os.path.join(folder, "plan.txt"), "w") as handle:
         handle.write(f"plan_period = {PERIOD:e}\nplan_tedge = {TEDGE:e}\nplan_release_cold = {releases[0]:e}\n"
                      f"plan_release_warm = {releases[1]:e}\nplan_vdd = {VDD:e}\n")
@@ -156,8 +170,10 @@ RAMP_WORDS = [2, 6, 6, 5, 4, 3, 4, 4, 3, 4, 4, 3] + [4, 4, 3, 4, 4, 2, 4, 4, 4, 
 
 def test_ramp_release_known_answer(tmp_path):
     write_run(tmp_path, [(RAMP_RELEASE, RAMP_WORDS)], window_end(RAMP_RELEASE, 24) + 2 * PERIOD)
+    write_timing(tmp_path, first_edge(RAMP_RELEASE), window_end(RAMP_RELEASE, 24) + 2 * PERIOD)
     result, figures = run_post(tmp_path, "ramp_release")
     assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["passed_edge_ns"] == pytest.approx(first_edge(RAMP_RELEASE) * 1e9, abs=0.01)
     assert figures["release_ns"] == pytest.approx(RAMP_RELEASE * 1e9, abs=0.01)
     assert figures["settled_mean_word"] == pytest.approx(3.75)
     assert figures["settled_low_word"] == pytest.approx(2.0)
@@ -172,6 +188,7 @@ def test_ramp_release_stray_in_the_wake_windows(tmp_path):
     # a 2 in window 8 is inside the settled band but 1.75 LSB below the mean
     words = RAMP_WORDS[:7] + [2] + RAMP_WORDS[8:]
     write_run(tmp_path, [(RAMP_RELEASE, words)], window_end(RAMP_RELEASE, 24) + 2 * PERIOD)
+    write_timing(tmp_path, first_edge(RAMP_RELEASE), window_end(RAMP_RELEASE, 24) + 2 * PERIOD)
     result, figures = run_post(tmp_path, "ramp_release")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["transient_end_ns"] == pytest.approx(1045.0, abs=0.5)
@@ -180,7 +197,57 @@ def test_ramp_release_stray_in_the_wake_windows(tmp_path):
 
 def test_ramp_release_short_run_fails(tmp_path):
     write_run(tmp_path, [(RAMP_RELEASE, RAMP_WORDS[:20])], window_end(RAMP_RELEASE, 20) + 2 * PERIOD)
+    write_timing(tmp_path, first_edge(RAMP_RELEASE), window_end(RAMP_RELEASE, 20) + 2 * PERIOD)
     result, figures = run_post(tmp_path, "ramp_release")
     assert result.returncode != 0
     assert "ends before window 24" in result.stdout
+    assert not figures
+
+
+# PD falling 5 ns before the edge at 1105 ns, which the gate passes; the wake-up is counted
+# from the release, 20 ns sooner than for the release at 1110 ns
+RAMP_EARLY = TEDGE + 43.8 * PERIOD
+
+
+def test_ramp_release_before_an_edge(tmp_path):
+    stop = window_end(RAMP_EARLY, 24) + 2 * PERIOD
+    write_run(tmp_path, [(RAMP_EARLY, RAMP_WORDS)], stop)
+    write_timing(tmp_path, first_edge(RAMP_EARLY), stop)
+    result, figures = run_post(tmp_path, "ramp_release")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["passed_edge_ns"] == pytest.approx(1105.0, abs=0.01)
+    assert figures["wake_ns"] == pytest.approx(1030.0, abs=0.5)
+
+
+def test_ramp_release_edge_missed_by_the_gate(tmp_path):
+    # PD falls 1 ns before the edge at 1105 ns, too late for the gate, which passes the edge
+    # at 1130 ns; the words follow that edge, and read from the edge at 1105 ns they would
+    # be each the word of the window before
+    release = TEDGE + 43.96 * PERIOD
+    words_after = TEDGE + 44.2 * PERIOD
+    stop = window_end(words_after, 24) + 2 * PERIOD
+    write_run(tmp_path, [(words_after, RAMP_WORDS)], stop, plan_release=release)
+    write_timing(tmp_path, first_edge(words_after), stop)
+    result, figures = run_post(tmp_path, "ramp_release")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["passed_edge_ns"] == pytest.approx(1130.0, abs=0.01)
+    assert figures["settled_mean_word"] == pytest.approx(3.75)
+    # the fifth window ends 1050 ns after the edge at 1130 ns, 1051 ns after the release
+    assert figures["wake_ns"] == pytest.approx(1051.0, abs=0.5)
+
+
+def test_ramp_release_gate_passing_no_edge_fails(tmp_path):
+    stop = window_end(RAMP_RELEASE, 24) + 2 * PERIOD
+    write_run(tmp_path, [(RAMP_RELEASE, RAMP_WORDS)], stop)
+    write_timing(tmp_path, first_edge(RAMP_RELEASE) + 2 * PERIOD, stop)
+    result, figures = run_post(tmp_path, "ramp_release")
+    assert result.returncode != 0
+    assert not figures
+
+
+def test_ramp_release_without_timing_fails(tmp_path):
+    stop = window_end(RAMP_RELEASE, 24) + 2 * PERIOD
+    write_run(tmp_path, [(RAMP_RELEASE, RAMP_WORDS)], stop)
+    result, figures = run_post(tmp_path, "ramp_release")
+    assert result.returncode != 0
     assert not figures

@@ -2,6 +2,7 @@
 """laisense overload, long power-down and supply-ramp figures"""
 
 import argparse
+import math
 import os
 import sys
 
@@ -89,6 +90,26 @@ def long_powerdown(folder):
     return figures
 
 
+def passed_edge(timing, plan, release):
+    """The rising edge of CLK that the clock gate passes first after a release.
+
+    PD may fall at any point of the clock cycle. The gate takes it only while CLK is low, so
+    a release just before a rising edge is passed on that edge or, inside the gate's
+    aperture, on the next one. The edge is read from the retiming clock CKR, which follows
+    the gated clock by the delay line's few ns.
+    """
+    period, tedge = plan["plan_period"], plan["plan_tedge"]
+    level = plan["plan_vdd"] / 2
+    rise = measure.crossing(timing["time"], timing["v(xdut.xclk.ckr)"], level, release, release + 2 * period,
+                            rising=True)
+    edge = tedge + math.floor((rise - tedge) / period) * period
+    first = measure.first_edge_after(tedge, period, release)
+    if not first <= edge <= first + period:
+        raise measure.MeasureError(f"CKR first rose at {rise * 1e9:.1f} ns, not after either of the two edges "
+                                   f"that follow the release at {release * 1e9:.1f} ns")
+    return edge
+
+
 def ramp_release(folder):
     """Wake-up of the first release after a supply ramp.
 
@@ -98,13 +119,15 @@ def ramp_release(folder):
     """
     plan = measure.read_plan(os.path.join(folder, "plan.txt"), channel_post.PLAN_KEYS)
     data = measure.read_wrdata(os.path.join(folder, "channel.txt"), channel_post.COLUMNS)
+    timing = measure.read_wrdata(os.path.join(folder, "channel_timing.txt"), channel_post.TIMING_COLUMNS)
     period, times = plan["plan_period"], data["time"]
     release = plan["plan_release_cold"]
-    release_edge = measure.first_edge_after(plan["plan_tedge"], period, release)
+    release_edge = passed_edge(timing, plan, release)
     if measure.window_end(release_edge, period, RAMP_WINDOWS) + period / 2 > times[-1]:
         raise measure.MeasureError(f"the run ends before window {RAMP_WINDOWS} after the release")
     words, ends = words_between(data, plan, release_edge, 1, RAMP_WINDOWS)
-    print(f"words after the release at {release * 1e9:.0f} ns: {' '.join(str(word) for word in words)}")
+    print(f"words after the release at {release * 1e9:.1f} ns, passed on the edge at {release_edge * 1e9:.1f} ns: "
+          f"{' '.join(str(word) for word in words)}")
     settled = words[RAMP_WAKE_WINDOWS:]
     mean = sum(settled) / len(settled)
     start, stop = ends[RAMP_WAKE_WINDOWS - 1], ends[-1]
@@ -112,6 +135,7 @@ def ramp_release(folder):
     words, ends = words[:RAMP_WAKE_WINDOWS], ends[:RAMP_WAKE_WINDOWS]
     low, high = measure.settled_band(settled)
     return {"release_ns": release * 1e9,
+            "passed_edge_ns": release_edge * 1e9,
             "settled_mean_word": mean,
             "settled_low_word": low,
             "settled_high_word": high,

@@ -127,7 +127,7 @@ Four faults are planted by the sign-off runs, each a patch applied to a copy of 
 | SENSEK | analog in | Kelvin pin of the regulating amplifier. Join it to SENSE at the sense device. |
 | IBIAS | analog in | 10 uA into the pin, held near 0.6 V. Keep it flowing in power-down: it returns to VSS inside and is never drawn from VDD. |
 | CLK | in | 40 MHz clock. The comparator decides on the rising edge. |
-| PD | in | Power-down, high to power down. Hold it high while VDD ramps. A first release less than 10 us after VDD has reached its range can wake later than one from a settled power-down (at ss_cold, 645 ns, not 445 ns, within the 1000 ns row); held 10 us, it woke in 445 ns (ramp_release bench, extracted core). |
+| PD | in | Power-down, high to power down. Hold it high while VDD ramps and for at least 20 us after VDD has reached its range before the first release. A sooner first release can miss the 1000 ns wake-up row: at ss_cold, with PD falling 5 ns before a rising edge of CLK 0.1 us after a 1 us ramp, it woke in 1030 ns at 70 uA and 1230 ns at 80 uA. Held 20 us, it woke in 430 ns at 50, 70 and 80 uA at that point of the cycle (ramp_release_late bench, extracted core). |
 | IFLOOR_CODE[2:0] | in | Static. IFLOOR = 1.25 uA x code, nominal 3'b100 (5 uA). |
 | IDAC_CODE[1:0] | in | Static. IDAC = 50 + 25 x code uA, nominal 2'b10 (100 uA). |
 | BIT | out | Bitstream, 1 while IDAC flows into the summing node |

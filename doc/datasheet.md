@@ -37,7 +37,7 @@ The drawn core holds the input stage and the current cells, with the IDAC units 
 | SENSEK | analog in | Kelvin pin of the regulating amplifier. Join it to SENSE at the sense device. |
 | IBIAS | analog in | 10 uA into the pin, held at 0.58 to 0.67 V. Keep it flowing in power-down: it returns to VSS inside and is never drawn from VDD. |
 | CLK | in | 40 MHz clock. The comparator decides on the rising edge. |
-| PD | in | Power-down, high to power down. Hold it high while VDD ramps. A first release less than 10 us after VDD has reached its range can wake later than one from a settled power-down (at ss_cold, 645 ns, not 445 ns, within the 1000 ns row); held 10 us, it woke in 445 ns (ramp_release bench, extracted core). |
+| PD | in | Power-down, high to power down. Hold it high while VDD ramps and for at least 20 us after VDD has reached its range before the first release. A sooner first release can miss the 1000 ns wake-up row: at ss_cold, with PD falling 5 ns before a rising edge of CLK 0.1 us after a 1 us ramp, it woke in 1030 ns at 70 uA and 1230 ns at 80 uA. Held 20 us, it woke in 430 ns at 50, 70 and 80 uA at that point of the cycle (ramp_release_late bench, extracted core). |
 | IFLOOR_CODE[2:0] | in | Static. IFLOOR = 1.25 uA x code, nominal 3'b100 (5 uA). |
 | IDAC_CODE[1:0] | in | Static. IDAC = 50 + 25 x code uA, nominal 2'b10 (100 uA). |
 | BIT | out | Bitstream, 1 while IDAC flows into SUM |
@@ -96,15 +96,37 @@ Keep the capacitance at SENSE (the sense device, its wiring and any pad) below 9
 
 PD high turns off the bias, the amplifiers and the current cells, gates the clock at its first gate and clears the decimator. The sensed current keeps a path through the input device, and SENSE stays within the supply. The analog blocks then draw 1.34 uA from VDD at ff_hot, 1.98 V and 85 C (powerdown bench), and the 10 uA into IBIAS keeps flowing on top of it.
 
-After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. With the release at 50 uA, where the channel bench releases, the second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). That holds for a release from a settled power-down: every channel bench starts from its DC operating point with PD high. The bench does not measure the wake-up at other currents. IDAC itself settles within 0.25% of its final value only 725, 975 and 775 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
+After PD falls, the bias and the amplifiers wake at once. SUM, Cint and the comparator are released on the fourth rising edge of CLK, and the comparator decides first on that edge. The decimator's windows end on the 10th, 18th, 26th and 34th edges after the release (about 250, 450, 650 and 850 ns), and READY rises with the fourth word. The first window holds two samples taken before the first decision, and SUM's release from its power-down level leaves Cint with 1.1 to 1.6 cycles of IDAC charge, so the first word reads low. With the release at 50 uA, where the channel bench releases, the second word is within 1 LSB of the settled mean at every corner (wake-up 445 ns). That holds for a release from a settled power-down, with PD falling 5 ns after a rising edge of CLK: every channel bench starts from its DC operating point with PD high, and releases PD at that point of the cycle. The bench does not measure the wake-up at other currents. IDAC itself settles within 0.25% of its final value only 725, 975 and 775 ns after the release at tt, ss_cold and ff_hot (idac_wake bench), so take words from READY on. At ss_cold the last 0.25% still settles after READY rises.
 
 ![Wake-up at tt](plots/wakeup.png)
 
 ### First release after a supply ramp
 
-While VDD ramps up with PD high, the PGATE line follows VDD, since its filter capacitor returns to VDD, and the 0.3 uA trickle parks it slowly. At ss_cold it read 1.40 V when a 1 us ramp ended and still 1.18 V 10 us later; released then, it fell to 0.31 V within 200 ns and runs at 0.29 V (a scratch copy of the ramp_release bench that also saved PGATE, 70 uA, 10 us hold). Up to 3 us after the ramp at 50 uA and up to 5 us at 70 uA, the second word read high and the first release woke in 645 ns, 200 ns later than a release from a settled power-down; held 10 us, it woke in 445 ns at both currents. The 1000 ns row was met in every run, with PD falling as soon as VDD had reached its range too.
+Hold PD high while VDD ramps and for at least 20 us after VDD has reached its range, then release it. A sooner first release can miss the 1000 ns wake-up row.
 
-The ramp_release bench ramps VDD and VDDB from 0 in 1 us, with 10 uA into IBIAS and CLK running from the start, PD following VDD through its buffer and held high, and releases PD at the first rising edge at least the hold time after the ramp (a fifth of a period after that edge). The words of windows 13 to 24 give the settled mean (3.50 to 3.58 at 50 uA, 5.08 to 5.17 at 70 uA). Runs at ss_cold on the extracted core, `signoff sim benches/records.toml ramp_release --corner ss_cold --at iin=70u --at thold=0.1u` with the current and hold of each row (the bench's own values are 70 uA and 0.1 us):
+While VDD ramps up with PD high, the PGATE line follows VDD, since its filter capacitor returns to VDD, and the 0.3 uA trickle parks it slowly. At ss_cold it read 1.40 V when a 1 us ramp ended and still 1.18 V 10 us later; released then, it fell to 0.31 V within 200 ns and runs at 0.29 V (a scratch copy of the ramp_release bench that also saved PGATE, 70 uA, 10 us hold). Until PGATE has parked, IDAC starts low after the release and the first words read high. The WAKE boost, which lasts from PD's fall to PDS's fall on the fourth rising edge that the clock gate passes, pulls PGATE down. PD is asynchronous to CLK, and the gate takes PD's fall only while CLK is low. Falling 5 ns after a rising edge, PD waits 20 ns for the next edge and gets a boost of about 95 ns; falling 5 ns before an edge that the gate still passes, it gets about 80 ns, and the first words read high for longer.
+
+With PD falling 5 ns before a rising edge, 0.1 us after a 1 us ramp, the first release fails the 1000 ns row at ss_cold: at 70 uA the words read 5 7 7 7 6 5 against a settled mean of 5.17 and it woke in 1030 ns, and at 80 uA it woke in 1230 ns. Held 3 us, 70 uA still woke in 1030 ns; held 7 us, 80 uA did. Every run held 10 us or more met the row, at each of the three currents, but at 10 and 15 us some of the first words at 80 uA still read 7, which is 1.00 LSB above a settled mean of 6.00 and 1.08 LSB above one of 5.92, so there the row was met or missed by a single settled word. Held 20 us, every word after the first was within 1 LSB at all three currents, and the first release woke in 430 ns; the 20 us asked for above is that run's hold. With PD falling 3 ns before the edge (`--at pdphase=-0.12`), the gate still passed that edge, and the release woke in 628 ns at 70 uA held 10 us and in 428 ns at 80 uA held 20 us.
+
+With PD falling 5 ns after a rising edge, every run met the row, and a release held 10 us woke in 445 ns at 50 and 70 uA. The channel bench releases PD at that point of the cycle too, so the 445 ns of the wake-up row, from a settled power-down, is for PD falling 5 ns after a rising edge; no release from a settled power-down was run at another point of the cycle.
+
+The ramp_release and ramp_release_late benches ramp VDD and VDDB from 0 in 1 us, with 10 uA into IBIAS and CLK running from the start and PD following VDD through its buffer and held high. They release PD at the first instant at least the hold after the ramp that lies a fifth of a period (5 ns) after a rising edge of CLK (ramp_release) or before one (ramp_release_late); the parameter pdphase sets that point, in periods from the edge. The post reads the edge that the gate passed from the retiming clock, and the words of windows 13 to 24 give the settled mean (3.50 to 3.58 at 50 uA, 5.08 to 5.17 at 70 uA, 5.92 to 6.00 at 80 uA). The wake-up is counted from PD's fall. Runs at ss_cold on the extracted core, `signoff sim benches/records.toml ramp_release_late --corner ss_cold --at iin=70u --at thold=0.1u`, with the bench, current and hold of each row (both benches' own values are 70 uA and 0.1 us). A hold not in a table was not run.
+
+PD falling 5 ns before a rising edge (ramp_release_late):
+
+| PD high after the ramp | First six words at 50 uA | Wake-up at 50 uA | First six words at 70 uA | Wake-up at 70 uA | First six words at 80 uA | Wake-up at 80 uA |
+|---|---|---|---|---|---|---|
+| 0.1 us | 4 7 5 4 3 4 | 830 ns | 5 7 7 7 6 5 | 1030 ns, fails | 5 7 7 7 7 6 | 1230 ns, fails |
+| 3 us | 4 7 4 4 4 3 | 630 ns | 5 7 7 7 5 6 | 1030 ns, fails | not run | |
+| 5 us | 4 6 5 4 3 4 | 830 ns | 4 7 7 6 5 5 | 830 ns | 5 7 7 7 7 6 | 230 ns (mean 6.00) |
+| 7 us | not run | | 4 7 7 5 6 5 | 830 ns | 5 7 7 7 6 6 | 1030 ns, fails |
+| 10 us | 3 5 4 3 4 3 | 630 ns | 4 7 6 5 6 5 | 630 ns | 4 7 7 7 6 6 | 430 ns (mean 6.00) |
+| 12 us | not run | | not run | | 4 7 6 6 6 6 | 630 ns |
+| 15 us | 2 4 4 3 4 3 | 430 ns | 3 6 5 6 5 5 | 430 ns | 4 6 7 6 6 6 | 830 ns |
+| 20 us | 2 3 3 4 3 4 | 430 ns | 3 5 5 5 5 5 | 430 ns | 3 6 6 6 6 5 | 430 ns |
+| 30 us | not run | | not run | | 3 5 5 6 6 6 | 430 ns |
+
+PD falling 5 ns after a rising edge (ramp_release):
 
 | PD high after the ramp | First six words at 50 uA | Wake-up at 50 uA | First six words at 70 uA | Wake-up at 70 uA |
 |---|---|---|---|---|
@@ -115,7 +137,7 @@ The ramp_release bench ramps VDD and VDDB from 0 in 1 us, with 10 uA into IBIAS 
 | 5 us | 3 4 4 4 3 4 | 245 ns | 4 7 5 6 5 5 | 645 ns |
 | 10 us | 2 4 4 3 4 4 | 445 ns | 3 6 5 6 5 5 | 445 ns |
 
-With a 10 us ramp and the release 0.1 us after it, 70 uA woke in 445 ns (words 4 6 6 5 5 5). No release after a ramp was run at tt or ff_hot or at other currents, and no other ramp was run.
+With a 10 us ramp and PD falling 5 ns after a rising edge 0.1 us after it, 70 uA woke in 445 ns (words 4 6 6 5 5 5). No release after a ramp was run at tt or ff_hot, and no ramp other than these two.
 
 ## Performance
 
